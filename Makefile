@@ -6,6 +6,7 @@ SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 KIT_CELLS  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+KIT_VLOG   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 BUILD      := build
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
@@ -13,10 +14,12 @@ SEQ_PORTS  := en cmp sel_late unsel_late watchdog sel unsel_start pre_a pre_b to
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIG     := signoff/germu.toml
 CORNER     ?= tt
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS    := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all netlist seq test check osc osc-dr8 signoff trim batch-poly plots clean
+.PHONY: all netlist seq layout test check osc osc-dr8 decision signoff batch-poly plots clean
 
-all: netlist seq
+all: netlist seq layout
 
 # ------------------------------------------------------------------------------
 # Leaf-cell netlists
@@ -31,15 +34,33 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # ------------------------------------------------------------------------------
+# Core layout, drawn by Magic scripts
+# ------------------------------------------------------------------------------
+
+# Each script runs in build/layout and writes its cell's .mag and .gds there.
+layout: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl)
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null >$*.log 2>&1
+	@test -s $@
+
+# ------------------------------------------------------------------------------
 # Sequencer: synthesis and SPICE in the kit's port order
 # ------------------------------------------------------------------------------
 
-seq: $(BUILD)/seq/germu_seq.spice
+seq: $(BUILD)/seq/germu_seq.spice $(BUILD)/seq/germu_seq.vvp
 
 $(BUILD)/seq/germu_seq.spice: rtl/germu_seq.sv tcl/synth_seq.tcl tcl/blif2spice.tcl
 	@mkdir -p $(@D)
 	SEQ_OUT=$(@D) yosys -q -l $(@D)/yosys.log -c tcl/synth_seq.tcl
 	tclsh tcl/blif2spice.tcl $(@D)/germu_seq.blif $(KIT_CELLS) $@ "$(SEQ_PORTS)"
+
+# The same netlist on the kit's functional cell models, for co-simulation
+$(BUILD)/seq/germu_seq.vvp: rtl/germu_seq_cosim.v $(BUILD)/seq/germu_seq.spice
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s germu_seq_cosim -o $@ \
+	    rtl/germu_seq_cosim.v $(BUILD)/seq/germu_seq.v \
+	    $(KIT_VLOG)/primitives.v $(KIT_VLOG)/sky130_fd_sc_hd.v
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -62,23 +83,14 @@ signoff: all
 	done
 
 # ------------------------------------------------------------------------------
-# Trim sweep, outside CI
+# Batch polynomial of the trim
 # ------------------------------------------------------------------------------
 
-TRIM_CONFIG := benches/trim/trim.toml
-
-# Fits the batch residual polynomial on the typical sweep into tcl/batch_poly.tcl.
+# Fits the polynomial on the typical sweep into tcl/batch_poly.tcl, which is
+# committed, so that the slow and fast sweeps of sign-off test it.
 batch-poly: all
-	GERMU_FIT_POLY=$(CURDIR)/tcl/batch_poly.tcl signoff sim $(TRIM_CONFIG) trim --corner tt --samples 0
-
-# Runs the sweep at every corner and records what it printed, failures too.
-trim: all
-	@{ echo "# trim_record.txt  Trim sweep record, written by make trim"; \
-	   for corner in tt ss_cold ff_hot; do \
-	       signoff sim $(TRIM_CONFIG) trim --corner $$corner --samples 0 \
-	           --out $(BUILD)/signoff/trim_$$corner 2>&1 | grep -v '^Not a sign-off'; \
-	   done; } > doc/trim_record.txt
-	@cat doc/trim_record.txt
+	GERMU_FIT_POLY=$(CURDIR)/tcl/batch_poly.tcl signoff sim $(CONFIG) trim --corner tt --samples 0 \
+	    --out $(BUILD)/signoff/batch_poly
 
 # ------------------------------------------------------------------------------
 # Start from C_A just above Vr2, outside CI
@@ -97,11 +109,40 @@ osc-dr8: all
 	@cat doc/dr8_record.txt
 
 # ------------------------------------------------------------------------------
-# Datasheet plots, from the runs of make check and make trim
+# Decisions with kit cells and co-simulated logic, outside CI
+# ------------------------------------------------------------------------------
+
+DECISION := benches/decision/decision.sp
+DECISION_CORNER ?= ff_hot
+DECISION_VDD    ?= 1.62
+
+# The kit-cell copies include logic_cells.spice, and the Euler copies set
+# first-order integration, under which the kit flip-flop rarely flips, so that
+# both logic views can be compared decision by decision.
+decision: all
+	@mkdir -p $(BUILD)/decision
+	sed -e 's#logic_cosim#logic_cells#' $(DECISION) > $(BUILD)/decision/cells.sp
+	sed -e 's#^\.tran #.option method=gear maxord=1\n.tran #' $(DECISION) > $(BUILD)/decision/cosim_euler.sp
+	sed -e 's#^\.tran #.option method=gear maxord=1\n.tran #' $(BUILD)/decision/cells.sp > $(BUILD)/decision/cells_euler.sp
+	@{ echo "# decision_record.txt  Decisions at $(DECISION_CORNER), $(DECISION_VDD) V, written by make decision"; \
+	   for bench in cosim cells cosim_euler cells_euler; do \
+	       signoff sim benches/decision/decision.toml $$bench --corner $(DECISION_CORNER) \
+	           --at vdd=$(DECISION_VDD) --samples 0 --out $(BUILD)/decision/$$bench 2>&1 \
+	           | grep -v '^Not a sign-off'; \
+	   done; \
+	   echo "kit cells against co-simulation, first-order integration:"; \
+	   tclsh tcl/compare_edges.tcl \
+	       $(BUILD)/decision/cosim_euler/spec/cosim_euler/$(DECISION_CORNER)_vdd_$(DECISION_VDD) \
+	       $(BUILD)/decision/cells_euler/spec/cells_euler/$(DECISION_CORNER)_vdd_$(DECISION_VDD) 2>&1; \
+	 } > doc/decision_record.txt
+	@cat doc/decision_record.txt
+
+# ------------------------------------------------------------------------------
+# Datasheet plots, from the runs of make check
 # ------------------------------------------------------------------------------
 
 OSC_RUN  ?= $(BUILD)/signoff/germu/spec/osc/tt
-TRIM_RUN ?= $(BUILD)/signoff/trim_tt/spec/trim/tt_vdd_1.8
+TRIM_RUN ?= $(BUILD)/signoff/germu/spec/trim/tt_vdd_1.8
 
 plots:
 	gnuplot -e "run='$(OSC_RUN)'; start=120; out='doc/osc_period.png'" doc/plots/osc_period.gp

@@ -4,6 +4,7 @@ Germu whole oscillator from enable
 * -----------------------------------------------------------------------------
 
 .include ../spice/germu.spice
+.include ../spice/logic_cosim.spice
 
 .param vdd=1.8
 .param vref=1.2
@@ -27,10 +28,12 @@ xload   clk 0 0 vdriver vdriver clk_b sky130_fd_sc_hd__inv_1
 
 .save v(clk) v(en) i(vdda) i(vddd) i(vref_source) v(xdut.vc) v(xdut.vr2) v(xdut.cmp)
 + v(xdut.sel) v(xdut.xramp.ca) v(xdut.xramp.cb) v(xdut.vr1b)
-.tran 100n 170u
+.tran 100n 150u
 
 .control
+set num_threads=1
 run
+rusage all
 wrdata clk.txt v(clk)
 wrdata en.txt v(en)
 
@@ -44,9 +47,9 @@ wrdata cb.txt v(xdut.xramp.cb)
 wrdata vr1b.txt v(xdut.vr1b)
 
 * running current
-meas tran i_vdda avg i(vdda)        from=100u to=170u
-meas tran i_vddd avg i(vddd)        from=100u to=170u
-meas tran i_vref avg i(vref_source) from=100u to=170u
+meas tran i_vdda avg i(vdda)        from=80u to=150u
+meas tran i_vddd avg i(vddd)        from=80u to=150u
+meas tran i_vref avg i(vref_source) from=80u to=150u
 let idd = -(i_vdda + i_vddd + i_vref) * 1e6
 echo idd_ua = $&idd
 .endc

@@ -3,50 +3,46 @@ Germu reference and core start-up
 * startup.sp  Reference and core from power-down, slow EN edge
 * -----------------------------------------------------------------------------
 
-.include ../spice/reference.spice
-.include ../spice/core.spice
+.include ../spice/germu.spice
+.include ../spice/logic_cosim.spice
 
 .param vdd=1.8
 .param vref=1.2
 
 * supplies
 vdda    vdda    0 {vdd}
+vddd    vddd    0 {vdd}
 vdriver vdriver 0 {vdd}
 
 * node reference, 1 kOhm source
 vref_source vref_source 0 {vref}
 rref        vref_source vref 1k
 
-* Enable rises over 10 us. pd and pd_b come from kit cells as in the sequencer.
+* Enable rises over 10 us into a kit buffer.
 ven_in  en_in 0 pwl(0 0 5u 0 15u {vdd})
-xpd     en_in 0 0 vdriver vdriver pd   sky130_fd_sc_hd__inv_1
-xpd_b   pd    0 0 vdriver vdriver pd_b sky130_fd_sc_hd__inv_1
+xen     en_in 0 0 vdriver vdriver en sky130_fd_sc_hd__buf_1
 
-* reference and core, I0 metered between them
-xreference vdda 0 vref pd pd_b vr1b vr2 i0_out ib_core ib_d1 ib_d2 ib_d3 reference
-vmeter_i0  i0_out i0_in 0
-xcore      vdda 0 pd pd_b i0_in ib_core md ib_cmp core
+* The macro's blocks, as in germu.spice, with I0 metered into the core and the
+* core's copy of I1 metered into the comparator.
+xreference  vdda 0 vref pd pd_b vr1b vr2 i0_out ib_core ib_d1 ib_d2 ib_d3 reference
+vmeter_i0   i0_out i0 0
+xcore       vdda 0 pd pd_b i0 ib_core md ib_cmp_out core
+vmeter_i1   ib_cmp_out ib_cmp 0
+xramp       vdda vddd 0 vr1b md sel pre_a pre_b vc ramp
+xcomparator vdda 0 vc vr2 ib_cmp pd pd_b cmp comparator
+xsequencer  vddd 0 en cmp ib_d1 ib_d2 ib_d3 sel pre_a pre_b pd pd_b clk sequencer
+xwires      0 i0 ib_core md ib_cmp vr1b vr2 vc cmp sel pre_a pre_b pd pd_b ib_d1 ib_d2 ib_d3
++           germu_wires
+xload       clk 0 0 vdriver vdriver clk_b sky130_fd_sc_hd__inv_1
 
-* loads: ramp node near 0.7 V, comparator bias diode, delay-cell diodes
-vmeter_md  md md_load 0
-vramp      md_load 0 0.7
-xcmp_diode ib_cmp ib_cmp vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=4
-+ ad=1.16 as=1.16 pd=9.16 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xd1_diode  ib_d1 ib_d1 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1.5
-+ ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 mult=1 m=1
-xd2_diode  ib_d2 ib_d2 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1.5
-+ ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 mult=1 m=1
-xd3_diode  ib_d3 ib_d3 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1.5
-+ ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 mult=1 m=1
-cvr1b      vr1b 0 1p
-cvr2       vr2  0 0.2p
-
-.save i(vmeter_md) i(vmeter_i0) v(en_in)
-.tran 20n 100u
+.save i(vmeter_i1) i(vmeter_i0) v(en_in)
+.tran 100n 100u
 
 .control
+set num_threads=1
 run
-wrdata core_current.txt i(vmeter_md)
+rusage all
+wrdata core_current.txt i(vmeter_i1)
 wrdata i0_current.txt i(vmeter_i0)
 wrdata en.txt v(en_in)
 .endc

@@ -22,6 +22,17 @@ xcomparator VDDA VSS vc vr2 ib_cmp pd pd_b cmp comparator
 xsequencer  VDDD VSS EN cmp ib_d1 ib_d2 ib_d3 sel pre_a pre_b pd pd_b CLK sequencer
 
 * estimated wire loads between blocks
+xwires     VSS i0 ib_core md ib_cmp vr1b vr2 vc cmp sel pre_a pre_b pd pd_b ib_d1 ib_d2 ib_d3
++          germu_wires
+
+.ends germu
+
+* ------------------------------------------------------------------------------
+* Wire loads between blocks
+* ------------------------------------------------------------------------------
+
+.subckt germu_wires VSS i0 ib_core md ib_cmp vr1b vr2 vc cmp sel pre_a pre_b pd pd_b
++        ib_d1 ib_d2 ib_d3
 cw_i0      i0      VSS 20f
 cw_ib_core ib_core VSS 20f
 cw_md      md      VSS 30f
@@ -38,5 +49,4 @@ cw_pd_b    pd_b    VSS 60f
 cw_ib_d1   ib_d1   VSS 20f
 cw_ib_d2   ib_d2   VSS 20f
 cw_ib_d3   ib_d3   VSS 20f
-
-.ends germu
+.ends germu_wires

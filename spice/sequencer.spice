@@ -2,13 +2,12 @@
 * sequencer.spice  Sequencer logic with its delay and watchdog cells
 * -----------------------------------------------------------------------------
 
-.include ../build/seq/germu_seq.spice
-
 .subckt sequencer VDDD VSS EN cmp ib_d1 ib_d2 ib_d3 sel pre_a pre_b pd pd_b CLK
 
-* select, precharge and power-down logic (kit cells)
+* select, precharge and power-down logic
+* The testbench includes its view, logic_cosim.spice or logic_cells.spice.
 xlogic     VDDD VSS EN cmp sel_late unsel_late watchdog
-+          sel unsel_start pre_a pre_b toggle pd pd_b CLK germu_seq
++          sel unsel_start pre_a pre_b toggle pd pd_b CLK germu_seq_io
 
 * precharge delays D, one for each capacitor
 xdelay_a   VDDD VSS sel         sel_late   ib_d1 delay

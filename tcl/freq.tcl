@@ -3,7 +3,7 @@
 # -----------------------------------------------------------------------------
 
 namespace eval freq {
-    namespace export read_wave crossings measure
+    namespace export read_wave crossings measure half_period_faults
 }
 
 # waveform reading
@@ -86,6 +86,46 @@ proc freq::measure {path threshold {periods 10} {settled 0.005}} {
     return [expr {1.0 / $mean}]
 }
 
+# half-period faults
+# Counts the half periods, among the last `periods` whole periods, that differ
+# by more than `tolerance` (a share) from the median half period of the same
+# level. High and low half periods belong to different capacitors, whose
+# ramps differ by more than a lost toggle moves one, so each level keeps its
+# own median.
+proc freq::half_period_faults {path threshold {periods 10} {tolerance 0.002}} {
+    lassign [read_wave $path] times values
+    set rising [crossings $times $values $threshold]
+    set falling [crossings $times [lmap value $values {expr {-$value}}] [expr {-$threshold}]]
+    set edges [lsort -real -index 0 [concat \
+        [lmap time $rising {list $time 1}] [lmap time $falling {list $time 0}]]]
+    set needed [expr {2 * $periods + 1}]
+    if {[llength $edges] < $needed} {
+        error "$path holds [llength $edges] edges, fewer than $needed"
+    }
+    set halves {high {} low {}}
+    foreach start [lrange $edges end-[expr {$needed - 1}] end-1] stop [lrange $edges end-[expr {$needed - 2}] end] {
+        set level [expr {[lindex $start 1] ? "high" : "low"}]
+        if {[lindex $stop 1] == [lindex $start 1]} {
+            error "$path has two [expr {[lindex $start 1] ? "rising" : "falling"}] edges in a row"
+        }
+        dict lappend halves $level [expr {[lindex $stop 0] - [lindex $start 0]}]
+    }
+    set faults 0
+    foreach level {high low} {
+        set sorted [lsort -real [dict get $halves $level]]
+        set count [llength $sorted]
+        set median [expr {$count % 2
+            ? [lindex $sorted [expr {$count / 2}]]
+            : ([lindex $sorted [expr {$count / 2 - 1}]] + [lindex $sorted [expr {$count / 2}]]) / 2.0}]
+        foreach half $sorted {
+            if {abs($half / $median - 1.0) > $tolerance} {
+                incr faults
+            }
+        }
+    }
+    return $faults
+}
+
 # wake-up time
 # Time from enable to the end of the first period after which every period
 # lies within `tolerance` of the settled period (the mean of the last ten).
@@ -152,6 +192,69 @@ proc freq::settle_time {path start {tolerance 0.01} {tail 5e-6}} {
         }
     }
     return [expr {$last_out - $start}]
+}
+
+# largest difference
+# The largest value of a - b over the samples at or after `start`, for two
+# vectors on the same time axis (a junction's forward bias, for example).
+proc freq::peak_difference {times values_a values_b start} {
+    if {[llength $values_a] != [llength $times] || [llength $values_b] != [llength $times]} {
+        error "vectors of [llength $values_a] and [llength $values_b] samples on [llength $times] times"
+    }
+    set found -Inf
+    foreach time $times a $values_a b $values_b {
+        if {$time >= $start} {
+            set found [expr {max($found, $a - $b)}]
+        }
+    }
+    if {$found == -Inf} {
+        error "no sample after $start"
+    }
+    return $found
+}
+
+# edges of both senses
+# Rising and falling crossings of the threshold, in time order.
+proc freq::edges {times values threshold} {
+    set rising [crossings $times $values $threshold]
+    set falling [crossings $times [lmap value $values {expr {-$value}}] [expr {-$threshold}]]
+    return [lsort -real [concat $rising $falling]]
+}
+
+# unclocked edges
+# The edges that have no clock edge within `window` seconds on either side.
+proc freq::unclocked {edges clocks window} {
+    set found {}
+    foreach edge $edges {
+        set clocked 0
+        foreach clock $clocks {
+            if {abs($clock - $edge) <= $window} {
+                set clocked 1
+                break
+            }
+        }
+        if {!$clocked} {
+            lappend found $edge
+        }
+    }
+    return $found
+}
+
+# largest shift
+# The largest difference between matching entries of two equal-length lists
+# (edge times or intervals of two runs of one circuit).
+proc freq::largest_shift {first second} {
+    if {[llength $first] != [llength $second]} {
+        error "[llength $first] entries against [llength $second]"
+    }
+    if {[llength $first] == 0} {
+        error "no entries to compare"
+    }
+    set found 0.0
+    foreach a $first b $second {
+        set found [expr {max($found, abs($a - $b))}]
+    }
+    return $found
 }
 
 # value at a time

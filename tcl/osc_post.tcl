@@ -3,7 +3,7 @@
 # osc_post.tcl  Frequency, wake-up, t_d and precharge error of a run
 # -----------------------------------------------------------------------------
 
-source [file join [file dirname [info script]] freq.tcl]
+source [file join [file dirname [info script]] record.tcl]
 source [file join [file dirname [info script]] trim.tcl]
 
 set folder    $::env(SIGNOFF_DIR)
@@ -14,21 +14,31 @@ proc wave {name} {
     return [freq::read_wave [file join $::folder $name.txt]]
 }
 
-# frequency and wake-up
+# record figures
+# The fault count comes first, so that a record that loses a toggle fails by
+# name even where its frequency then never settles.
+if {[catch {
+    puts "half_period_faults = [record::faults $folder {} $threshold]"
+    puts [format "freq_khz = %.4f" [expr {[record::frequency $folder {} $threshold] / 1e3}]]
+    puts [format "junction_forward_mv = %.2f" [expr {[record::junction_bias $folder {} $threshold] * 1e3}]]
+} message]} {
+    puts stderr "osc_post.tcl: $message"
+    exit 1
+}
+
+# wake-up
 if {[catch {
     lassign [wave en] times values
     set enable [lindex [freq::crossings $times $values $threshold] 0]
     if {$enable eq ""} {
         error "enable never rises"
     }
-    set frequency [freq::measure $folder/clk.txt $threshold]
-    set wake      [freq::wake $folder/clk.txt $threshold $enable]
+    set wake [freq::wake $folder/clk.txt $threshold $enable]
 } message]} {
     puts stderr "osc_post.tcl: $message"
     exit 1
 }
-puts [format "freq_khz = %.4f" [expr {$frequency / 1e3}]]
-puts [format "wake_us = %.3f"  [expr {$wake * 1e6}]]
+puts [format "wake_us = %.3f" [expr {$wake * 1e6}]]
 
 # t_d and precharge error
 # Both are figures that no row names, so a run where they can't be taken

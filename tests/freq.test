@@ -172,5 +172,109 @@ test freq-value-at-outside {a time outside the record fails} -body {
     freq::value_at {0.0 1.0} {0.0 1.0} 2.0
 } -returnCodes error -match glob -result {*outside the record}
 
+# half-period faults
+# Writes `count` periods whose high and low halves last `high` and `low`
+# seconds, with the half periods listed in `changes` (index in the record,
+# from 0, and its length) replaced.
+proc write_halves {path high low count {changes {}}} {
+    set lengths {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend lengths $high $low
+    }
+    foreach {index length} $changes {
+        lset lengths $index $length
+    }
+    set channel [open $path w]
+    set time 1e-6
+    set level 0.0
+    puts $channel [format "%.12e %.6f" 0.0 0.0]
+    foreach length $lengths {
+        set next [expr {$level == 0.0 ? 1.8 : 0.0}]
+        puts $channel [format "%.12e %.6f" $time $level]
+        puts $channel [format "%.12e %.6f" [expr {$time + 2e-9}] $next]
+        set level $next
+        set time [expr {$time + $length}]
+    }
+    puts $channel [format "%.12e %.6f" $time $level]
+    close $channel
+}
+
+test freq-halves-clean {unequal capacitors alone give no fault} -body {
+    write_halves $work/halves.txt 3.40e-6 3.424e-6 14
+    freq::half_period_faults $work/halves.txt 0.9
+} -result 0
+
+test freq-halves-short-low {a low half shortened by 0.6 % is one fault} -body {
+    write_halves $work/short_low.txt 3.40e-6 3.424e-6 14 {19 3.4034e-6}
+    freq::half_period_faults $work/short_low.txt 0.9
+} -result 1
+
+test freq-halves-short-high {a high half shortened by 0.6 %, with a lost toggle's long neighbour, is two faults} -body {
+    write_halves $work/short_high.txt 3.40e-6 3.424e-6 14 {20 3.3796e-6 21 3.50e-6}
+    freq::half_period_faults $work/short_high.txt 0.9
+} -result 2
+
+test freq-halves-early {a fault before the last ten periods is not counted} -body {
+    write_halves $work/early_fault.txt 3.40e-6 3.424e-6 14 {2 1.0e-6}
+    freq::half_period_faults $work/early_fault.txt 0.9
+} -result 0
+
+test freq-halves-small {a half period 0.1 % off is no fault} -body {
+    write_halves $work/small.txt 3.40e-6 3.424e-6 14 {24 3.4034e-6}
+    freq::half_period_faults $work/small.txt 0.9
+} -result 0
+
+test freq-halves-truncated {a record of eight periods fails} -body {
+    write_halves $work/halves_short.txt 3.40e-6 3.424e-6 8
+    freq::half_period_faults $work/halves_short.txt 0.9
+} -returnCodes error -match glob -result {*fewer than 21}
+
+test freq-halves-missing {a missing record fails} -body {
+    freq::half_period_faults $work/no_halves.txt 0.9
+} -returnCodes error -match glob -result {*missing*}
+
+# largest difference
+test freq-peak-difference {the largest a - b after the start} -body {
+    freq::peak_difference {0 1 2 3} {5.0 0.2 0.9 0.1} {0.0 0.5 0.4 0.3} 1
+} -result 0.5
+
+test freq-peak-difference-order {the sign follows a - b} -body {
+    freq::peak_difference {0 1 2 3} {0.0 0.5 0.4 0.6} {5.0 0.2 0.9 0.3} 1
+} -result 0.3
+
+test freq-peak-difference-late {a start after the record fails} -body {
+    freq::peak_difference {0 1} {0 1} {1 0} 2
+} -returnCodes error -match glob -result {no sample*}
+
+test freq-peak-difference-lengths {vectors of unequal length fail} -body {
+    freq::peak_difference {0 1 2} {0 1} {1 0 2} 0
+} -returnCodes error -match glob -result {vectors of*}
+
+# unclocked edges
+test freq-edges-both {rising and falling edges come in time order} -body {
+    freq::edges {0 1 2 3 4} {0.0 1.0 1.0 0.0 1.0} 0.5
+} -result {0.5 2.5 3.5}
+
+test freq-unclocked {an edge far from every clock is unclocked} -body {
+    freq::unclocked {1.0 2.0 3.0} {0.9995 3.0004} 1e-3
+} -result 2.0
+
+test freq-unclocked-after {a clock just after the edge still clocks it} -body {
+    freq::unclocked {5.0 1.0} {1.0008 4.9} 1e-3
+} -result 5.0
+
+# largest shift
+test freq-shift {the largest difference of matching entries} -body {
+    freq::largest_shift {1.0 2.0 3.0} {1.5 1.0 3.25}
+} -result 1.0
+
+test freq-shift-order {the runs may come in either order} -body {
+    freq::largest_shift {1.5 1.0 3.25} {1.0 2.0 3.0}
+} -result 1.0
+
+test freq-shift-count {unequal counts fail} -body {
+    freq::largest_shift {1.0 2.0} {1.0}
+} -returnCodes error -match glob -result {2 entries against 1}
+
 removeDirectory freq_work
 cleanupTests

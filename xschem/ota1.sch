@@ -213,23 +213,3 @@ C {sky130_fd_pr/res_high_po.sym} 840 1380 0 0 {name=R0u8 W=1.41 L=110 model=res_
 C {devices/lab_pin.sym} 840 1350 0 0 {name=l136 sel=true lab=r0_7}
 C {devices/lab_pin.sym} 840 1410 0 0 {name=l137 sel=true lab=rbot}
 C {devices/lab_pin.sym} 820 1380 0 0 {name=l138 sel=true lab=vss}
-T {Wire load} -100 1490 0 0 0.35 0.35 {}
-L 4 -100 1515 1400 1515 {}
-C {devices/capa.sym} 0 1640 0 0 {name=Cw1 value=2f}
-C {devices/lab_pin.sym} 0 1610 0 0 {name=l139 sel=true lab=vdd_o}
-C {devices/lab_pin.sym} 0 1670 0 0 {name=l140 sel=true lab=vss}
-C {devices/capa.sym} 100 1640 0 0 {name=Cw2 value=2f}
-C {devices/lab_pin.sym} 100 1610 0 0 {name=l141 sel=true lab=tail}
-C {devices/lab_pin.sym} 100 1670 0 0 {name=l142 sel=true lab=vss}
-C {devices/capa.sym} 200 1640 0 0 {name=Cw3 value=2f}
-C {devices/lab_pin.sym} 200 1610 0 0 {name=l143 sel=true lab=o1}
-C {devices/lab_pin.sym} 200 1670 0 0 {name=l144 sel=true lab=vss}
-C {devices/capa.sym} 300 1640 0 0 {name=Cw4 value=2f}
-C {devices/lab_pin.sym} 300 1610 0 0 {name=l145 sel=true lab=dm}
-C {devices/lab_pin.sym} 300 1670 0 0 {name=l146 sel=true lab=vss}
-C {devices/capa.sym} 400 1640 0 0 {name=Cw5 value=2f}
-C {devices/lab_pin.sym} 400 1610 0 0 {name=l147 sel=true lab=z}
-C {devices/lab_pin.sym} 400 1670 0 0 {name=l148 sel=true lab=vss}
-C {devices/capa.sym} 500 1640 0 0 {name=Cw6 value=2f}
-C {devices/lab_pin.sym} 500 1610 0 0 {name=l149 sel=true lab=tb}
-C {devices/lab_pin.sym} 500 1670 0 0 {name=l150 sel=true lab=vss}

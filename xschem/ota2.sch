@@ -104,11 +104,3 @@ C {devices/lab_pin.sym} 1140 270 0 0 {name=l61 sel=true lab=vss}
 C {devices/lab_pin.sym} 1100 300 0 0 {name=l62 sel=true lab=inp}
 C {devices/lab_pin.sym} 1140 330 0 0 {name=l63 sel=true lab=vss}
 C {devices/lab_pin.sym} 1140 300 0 0 {name=l64 sel=true lab=vss}
-T {Wire load} -100 410 0 0 0.35 0.35 {}
-L 4 -100 435 1400 435 {}
-C {devices/capa.sym} 0 560 0 0 {name=Cw1 value=2f}
-C {devices/lab_pin.sym} 0 530 0 0 {name=l65 sel=true lab=s1}
-C {devices/lab_pin.sym} 0 590 0 0 {name=l66 sel=true lab=vss}
-C {devices/capa.sym} 100 560 0 0 {name=Cw2 value=2f}
-C {devices/lab_pin.sym} 100 530 0 0 {name=l67 sel=true lab=s2}
-C {devices/lab_pin.sym} 100 590 0 0 {name=l68 sel=true lab=vss}

@@ -25,9 +25,6 @@ C {devices/lab_pin.sym} 180 -510 0 0 {name=l5 sel=true lab=g24}
 C {devices/lab_pin.sym} 140 -540 0 0 {name=l6 sel=true lab=pd_b}
 C {devices/lab_pin.sym} 180 -570 0 0 {name=l7 sel=true lab=vdd}
 C {devices/lab_pin.sym} 180 -540 0 0 {name=l8 sel=true lab=vdd}
-C {devices/capa.sym} 320 -540 0 0 {name=Cw1 value=3f}
-C {devices/lab_pin.sym} 320 -570 0 0 {name=l9 sel=true lab=vdd_m}
-C {devices/lab_pin.sym} 320 -510 0 0 {name=l10 sel=true lab=vdd}
 T {M2, M4: two stacks of lvt W/L 4/(3 x 15) each, 360 um2; lvt for Vsd 0.3 V with V(A) 1.0 V at ss_cold} -100 -410 0 0 0.25 0.25 {}
 T {M2, feeds node A} -100 -390 0 0 0.35 0.35 {}
 L 4 -100 -365 1400 -365 {}
