@@ -17,7 +17,7 @@ CORNER     ?= tt
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS    := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all netlist seq layout test check osc osc-dr8 decision signoff batch-poly plots clean
+.PHONY: all netlist seq layout test check osc osc-dr8 decision crossings signoff batch-poly plots clean
 
 all: netlist seq layout
 
@@ -76,11 +76,14 @@ check: test signoff
 osc: all
 	signoff sim $(CONFIG) osc --corner $(CORNER) --samples 0
 
+# Every configuration runs, and the target fails after them if one failed.
 signoff: all
-	@for config in $(CONFIGS); do \
+	@failed=0; \
+	for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    signoff run $$config || exit 1; \
-	done
+	    signoff run $$config || failed=1; \
+	done; \
+	exit $$failed
 
 # ------------------------------------------------------------------------------
 # Batch polynomial of the trim
@@ -112,30 +115,55 @@ osc-dr8: all
 # Decisions with kit cells and co-simulated logic, outside CI
 # ------------------------------------------------------------------------------
 
-DECISION := benches/decision/decision.sp
-DECISION_CORNER ?= ff_hot
-DECISION_VDD    ?= 1.62
+DECISION         := benches/decision/decision.sp
+DECISION_CORNER  ?= ff_hot
+DECISION_VDD     ?= 1.62
+COMPARE_CORNER   ?= tt
+COMPARE_RUN       = $(BUILD)/decision/$(1)/spec/$(1)/$(COMPARE_CORNER)
 
-# The kit-cell copies include logic_cells.spice, and the Euler copies set
-# first-order integration, under which the kit flip-flop rarely flips, so that
-# both logic views can be compared decision by decision.
+# Both logic views run where the kit flip-flop was seen to flip. The Euler
+# copies, under which it flips rarely, compare the views decision by decision
+# at the typical corner.
 decision: all
 	@mkdir -p $(BUILD)/decision
 	sed -e 's#logic_cosim#logic_cells#' $(DECISION) > $(BUILD)/decision/cells.sp
 	sed -e 's#^\.tran #.option method=gear maxord=1\n.tran #' $(DECISION) > $(BUILD)/decision/cosim_euler.sp
 	sed -e 's#^\.tran #.option method=gear maxord=1\n.tran #' $(BUILD)/decision/cells.sp > $(BUILD)/decision/cells_euler.sp
-	@{ echo "# decision_record.txt  Decisions at $(DECISION_CORNER), $(DECISION_VDD) V, written by make decision"; \
-	   for bench in cosim cells cosim_euler cells_euler; do \
+	@{ echo "# decision_record.txt  Decisions of both logic views, written by make decision"; \
+	   echo "At $(DECISION_CORNER), $(DECISION_VDD) V, trapezoidal integration:"; \
+	   for bench in cosim cells; do \
 	       signoff sim benches/decision/decision.toml $$bench --corner $(DECISION_CORNER) \
 	           --at vdd=$(DECISION_VDD) --samples 0 --out $(BUILD)/decision/$$bench 2>&1 \
 	           | grep -v '^Not a sign-off'; \
 	   done; \
-	   echo "kit cells against co-simulation, first-order integration:"; \
-	   tclsh tcl/compare_edges.tcl \
-	       $(BUILD)/decision/cosim_euler/spec/cosim_euler/$(DECISION_CORNER)_vdd_$(DECISION_VDD) \
-	       $(BUILD)/decision/cells_euler/spec/cells_euler/$(DECISION_CORNER)_vdd_$(DECISION_VDD) 2>&1; \
+	   echo "At $(COMPARE_CORNER), first-order integration:"; \
+	   for bench in cosim_euler cells_euler; do \
+	       signoff sim benches/decision/decision.toml $$bench --corner $(COMPARE_CORNER) \
+	           --samples 0 --out $(BUILD)/decision/$$bench 2>&1 | grep -v '^Not a sign-off'; \
+	   done; \
+	   echo "Kit cells against co-simulation at $(COMPARE_CORNER), select edges:"; \
+	   tclsh tcl/compare_edges.tcl $(call COMPARE_RUN,cosim_euler) $(call COMPARE_RUN,cells_euler) 2>&1; \
 	 } > doc/decision_record.txt
 	@cat doc/decision_record.txt
+
+# ------------------------------------------------------------------------------
+# Corner crossings, outside CI
+# ------------------------------------------------------------------------------
+
+# ss, -40 C, 1.62 V is the sign-off corner ss_cold; the other three crossings
+# are corners of benches/crossings/crossings.toml.
+CROSSINGS        := ss_cold ff_hot_low ss_passives_low ff_passives_high
+CROSSING_BENCHES := ref_ratio core_op ramp_cycle cmp_delay delay_timing osc
+
+crossings: all
+	@{ echo "# crossings_record.txt  Benches at the corner crossings, written by make crossings"; \
+	   for corner in $(CROSSINGS); do \
+	       for bench in $(CROSSING_BENCHES); do \
+	           signoff sim benches/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	               --out $(BUILD)/crossings/$${corner}_$$bench 2>&1 | grep -v '^Not a sign-off'; \
+	       done; \
+	   done; } > doc/crossings_record.txt
+	@cat doc/crossings_record.txt
 
 # ------------------------------------------------------------------------------
 # Datasheet plots, from the runs of make check

@@ -4,6 +4,7 @@ Germu power-down current
 * -----------------------------------------------------------------------------
 
 .include ../spice/germu.spice
+.include ../spice/logic_cosim.spice
 
 .param vdd=1.8
 .param vref=1.2
@@ -28,7 +29,9 @@ xload   clk 0 0 vdriver vdriver clk_b sky130_fd_sc_hd__inv_1
 .tran 10n 20u
 
 .control
+set num_threads=1
 run
+rusage all
 
 * Leakage is averaged over the second half, after the nodes have settled.
 meas tran i_vdda avg i(vdda)        from=10u to=20u

@@ -131,30 +131,66 @@ its fix. Figures come from schematic simulations at the corner named.
 4 Whole circuit
 ===============
 
-4.1 Lost toggles in the whole oscillator
+4.1 Lost toggles: the kit flip-flop flipped inside one solver step
    The first whole-circuit runs at tt gave periods of 0.01 to 0.4 us between
-   the normal ones, and watchdog toggles. At the step where the comparator's
-   Schmitt trigger regenerates, ngspice converged with the sequencer's
-   flip-flop, master and slave, in its other state while its clock stayed
-   low, and the comparator's edge that followed toggled it back. The flip
-   happened with second-order Gear and with trapezoidal integration, with a
-   1 ns maximum step, with reltol = 1e-4, with trtol = 1, with the sparse
-   solver and with the kit cells' extracted capacitance, each with 1 fF on
-   every node. First-order Gear (backward Euler), which every run now uses,
-   makes it rare but does not end it. In the CI run at tt the flip-flop
-   flipped about 20 ns ahead of the comparator once in 170 us (at 139.5 us),
-   which shortened that half period and left no second toggle, and mismatch
-   sample 2 lost a toggle at 119 us, so its record never settled. The flip
-   always falls within a few tens of nanoseconds before the comparator's
-   decision, while its second stage swings. It is taken for a convergence
-   fault of the simulation, because the flip-flop changes state with its
-   clock low, and it is open.
+   the normal ones, and at ff, 125 C, 1.62 V CLK toggled three or four times
+   within about 330 ns at most decisions. The decision bench
+   (benches/decision/decision.sp, run by make decision and recorded in
+   doc/decision_record.txt) shows the cause with every time point saved. With
+   the logic as kit cells at transistor level, at ff, 125 C, 1.62 V and
+   trapezoidal integration, 3 of 39 select edges in 40 us came with no toggle
+   within 5 ns. At 10.1476 us CLK, cmp and the toggle net all fell from
+   1.62 V to about 0 V in one 4.4 ns step, and at 34.14 us CLK sat near
+   1.2 V for three 10 ns steps before falling with its clock low. A latch
+   whose nodes hold one or two femtofarads keeps its state in an implicit
+   step h only through C/h, so where the comparator regenerates within a
+   step both states of the latch solve the step's equations and Newton's
+   iteration can end in either. First-order integration made the flips rarer
+   (2 of 19 edges at tt in 40 us) but did not end them. The whole-circuit
+   benches now co-simulate the synthesised kit-cell netlist in Icarus through
+   d_cosim (spice/logic_cosim.spice), where a register changes only on its
+   clock. Every logic input passes through a kit buffer at transistor level
+   and a bridge with one threshold at VDDD/2 and 1 ps of delay, and every
+   output through a kit buffer at transistor level, so no unknown value and
+   no ideal element reaches the analog blocks. The co-simulated view gave 10
+   decisions, 10 toggles and no unclocked edge on the same bench. The kit-cell
+   netlist is still the one that the flow takes.
 
-4.2 Whole-circuit transient far over its time budget
-   One transient of 200 us took about 12 CPU minutes at tt with first-order
-   Gear and 15 minutes at 250 us, against 90 s in the time budget. About 80 %
-   of the time points fall within a few nanoseconds of the logic and
-   comparator edges, and first-order integration takes many small steps
-   there. Loosening reltol or trtol brought the lost toggles back. The trim
-   sweep therefore runs outside CI (make trim), and sign-off in CI took 36 to
-   47 minutes on 8 cores.
+4.2 Co-simulated outputs held at 0 through the operating point
+   d_cosim holds every output at 0 during the DC operating point, so pd and
+   pd_b were both low there and the analog blocks started from a state that
+   is not power-down. pd now leaves Icarus as its complement and a kit
+   inverter restores it, and the operating point is the power-down state.
+
+4.3 CLK chatter at ff, 125 C, 1.62 V
+   The supply bench's low run at ff_hot gave no frequency, because CLK
+   toggled three or four times at most decisions. It was the fault of note
+   4.1. With the logic co-simulated the run gives 112.83 kHz with no
+   half-period fault (schematic netlists, signoff sim of the supply bench at
+   ff_hot).
+
+4.4 Whole-circuit transient over its time budget
+   With the logic as kit cells and first-order integration, one transient of
+   200 us took about 12 CPU minutes at tt, and at ff, 125 C, 1.62 V the review
+   counted 31,681 accepted and 18,636 rejected time points and 218,900
+   iterations for 170 us. Three changes were tried, each on the oscillator
+   bench at tt over 150 us (runs of signoff sim on a machine shared with
+   other runs, so the seconds are high by up to a third).
+
+   * Co-simulated logic with second-order Gear: 16,471 accepted and 6,921
+     rejected points, 117,202 iterations, 152 s, that is 1.0 s per simulated
+     microsecond. KLU alone took this to 137 s.
+   * Trapezoidal integration with KLU: 11,436 accepted and 4,557 rejected
+     points, 97,846 iterations, 127 s (0.85 s/us). The period agreed with the
+     Gear run within 0.012 %.
+   * Neither a larger Newton limit (itl4 of 30 and 100), nor vntol = 10 uV
+     with abstol = 10 pA, nor a 1 us step limit, nor slower bridge edges
+     (1 ns) or a longer co-simulation delay (1 ns) changed the count of
+     iterations by more than 8 %.
+
+   With the four core cells extracted the same run took 198 s (1.3 s/us),
+   because the layouts add 59 shorted dummy devices and about 370 wiring
+   capacitors. The target of 0.5 s/us is not met and stays open. Each decision
+   costs about 370 accepted time points, mostly within 3 ns of the comparator
+   edge, at the fall of cmp 30 to 100 ns later, and at the start of the
+   precharge.

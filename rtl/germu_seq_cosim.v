@@ -4,8 +4,13 @@
 
 // ngspice's d_cosim maps its input and output vectors onto this module's
 // inputs and outputs in declaration order, so the order here is the order of
-// the bridges in spice/sequencer.spice. The module wraps the synthesised
+// the bridges in spice/logic_cosim.spice. The module wraps the synthesised
 // kit-cell netlist and is never synthesised itself.
+//
+// d_cosim holds every output at 0 through the DC operating point, while pd is
+// high in power-down. pd therefore leaves as its complement, which a kit
+// inverter at transistor level restores, so that the operating point is the
+// power-down state of the kit-cell netlist.
 
 `timescale 1ps / 1ps
 
@@ -20,10 +25,14 @@ module germu_seq_cosim (
     output wire pre_a,
     output wire pre_b,
     output wire toggle,
-    output wire pd,
+    output wire pd_n,
     output wire pd_b,
     output wire clk
 );
+
+    wire pd;
+
+    assign pd_n = ~pd;
 
     germu_seq logic_cells (
         .en          (en),

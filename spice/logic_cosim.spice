@@ -33,29 +33,29 @@ ain_watchdog   [%vd watchdog_b half] [dwatchdog]   bridge_in
 * The kit's functional models carry no delay, so the model's own output delay
 * stands for the flip-flop's clock-to-output time, about 0.3 ns.
 alogic [den dcmp dsel_late dunsel_late dwatchdog]
-+      [dsel dunsel_start dpre_a dpre_b dtoggle dpd dpd_b dclk] logic_cells
++      [dsel dunsel_start dpre_a dpre_b dtoggle dpd_n dpd_b dclk] logic_cells
 .model logic_cells d_cosim (simulation="ivlng" sim_args=["$ROOT/build/seq/germu_seq.vvp"] delay=300e-12)
 
 * bridges out of Icarus, scaled to VDDD
-aout [dsel dunsel_start dpre_a dpre_b dtoggle dpd dpd_b dclk]
-+    [usel uunsel_start upre_a upre_b utoggle upd upd_b uclk] bridge_out
+aout [dsel dunsel_start dpre_a dpre_b dtoggle dpd_n dpd_b dclk]
++    [usel uunsel_start upre_a upre_b utoggle upd_n upd_b uclk] bridge_out
 .model bridge_out dac_bridge (out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p)
 bsel         sel_r         VSS v = v(VDDD, VSS) * v(usel)
 bunsel_start unsel_start_r VSS v = v(VDDD, VSS) * v(uunsel_start)
 bpre_a       pre_a_r       VSS v = v(VDDD, VSS) * v(upre_a)
 bpre_b       pre_b_r       VSS v = v(VDDD, VSS) * v(upre_b)
 btoggle      toggle_r      VSS v = v(VDDD, VSS) * v(utoggle)
-bpd          pd_r          VSS v = v(VDDD, VSS) * v(upd)
+bpd_n        pd_n_r        VSS v = v(VDDD, VSS) * v(upd_n)
 bpd_b        pd_b_r        VSS v = v(VDDD, VSS) * v(upd_b)
 bclk         clk_r         VSS v = v(VDDD, VSS) * v(uclk)
 
-* output buffers
+* output buffers, pd restored from its complement
 xout_sel         sel_r         VSS VSS VDDD VDDD sel         sky130_fd_sc_hd__buf_2
 xout_unsel_start unsel_start_r VSS VSS VDDD VDDD unsel_start sky130_fd_sc_hd__buf_2
 xout_pre_a       pre_a_r       VSS VSS VDDD VDDD pre_a       sky130_fd_sc_hd__buf_2
 xout_pre_b       pre_b_r       VSS VSS VDDD VDDD pre_b       sky130_fd_sc_hd__buf_2
 xout_toggle      toggle_r      VSS VSS VDDD VDDD toggle      sky130_fd_sc_hd__buf_2
-xout_pd          pd_r          VSS VSS VDDD VDDD pd          sky130_fd_sc_hd__buf_2
+xout_pd          pd_n_r        VSS VSS VDDD VDDD pd          sky130_fd_sc_hd__inv_2
 xout_pd_b        pd_b_r        VSS VSS VDDD VDDD pd_b        sky130_fd_sc_hd__buf_2
 xout_clk         clk_r         VSS VSS VDDD VDDD clk         sky130_fd_sc_hd__buf_2
 

@@ -22,8 +22,12 @@ proc read_edges {folder} {
 }
 
 if {[catch {
+    # Both runs are compared over the edges that both hold.
     set first [read_edges [lindex $argv 0]]
     set second [read_edges [lindex $argv 1]]
+    set count [expr {min([llength $first], [llength $second])}]
+    set first [lrange $first 0 $count-1]
+    set second [lrange $second 0 $count-1]
     set halves_first [lmap start [lrange $first 0 end-1] stop [lrange $first 1 end] {expr {$stop - $start}}]
     set halves_second [lmap start [lrange $second 0 end-1] stop [lrange $second 1 end] {expr {$stop - $start}}]
     set edge_shift [freq::largest_shift $first $second]
@@ -32,6 +36,6 @@ if {[catch {
     puts stderr "compare_edges.tcl: $message"
     exit 1
 }
-puts "select_edges = [llength $first]"
+puts "compared_edges = $count"
 puts [format "largest_edge_shift_ns = %.3f" [expr {$edge_shift * 1e9}]]
 puts [format "largest_half_period_shift_ns = %.3f" [expr {$half_shift * 1e9}]]

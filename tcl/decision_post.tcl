@@ -24,14 +24,21 @@ if {[catch {
     exit 1
 }
 
+# Select edges up to the first unclocked one, for the comparison of views
+set clocked $edges
+if {[llength $unclocked] > 0} {
+    set first [lindex $unclocked 0]
+    set clocked [lmap edge $edges {if {$edge < $first} {set edge} else continue}]
+}
 set channel [open $folder/sel_edges.txt w]
-puts $channel [join [lmap edge $edges {format %.12e $edge}] \n]
+puts $channel [join [lmap edge $clocked {format %.12e $edge}] \n]
 close $channel
 
 puts "decisions = [llength $decisions]"
 puts "toggles = [llength $toggles]"
 puts "select_edges = [llength $edges]"
 puts "unclocked_edges = [llength $unclocked]"
+puts "clocked_select_edges = [llength $clocked]"
 if {[llength $unclocked] > 0} {
     puts [format "first_unclocked_us = %.4f" [expr {[lindex $unclocked 0] * 1e6}]]
 }
