@@ -27,7 +27,7 @@ xdut    vdda vddd 0 vref en clk germu
 xload   clk 0 0 vdriver vdriver clk_b sky130_fd_sc_hd__inv_1
 
 .save v(clk) v(en) i(vdda) i(vddd) i(vref_source) v(xdut.vc) v(xdut.vr2) v(xdut.cmp)
-+ v(xdut.sel) v(xdut.xramp.ca) v(xdut.xramp.cb) v(xdut.vr1b)
++ v(xdut.sel) v(xdut.xramp.ca) v(xdut.xramp.cb) v(xdut.vr1b) v(vdda)
 .tran 100n 150u
 
 .control
@@ -45,6 +45,7 @@ wrdata sel.txt v(xdut.sel)
 wrdata ca.txt v(xdut.xramp.ca)
 wrdata cb.txt v(xdut.xramp.cb)
 wrdata vr1b.txt v(xdut.vr1b)
+wrdata vdda.txt v(vdda)
 
 * running current
 meas tran i_vdda avg i(vdda)        from=80u to=150u

@@ -11,9 +11,12 @@ Germu design review
 
 The plan of Germu was reviewed before any circuit was built, by reading and
 hand calculation against the SKY130 models, with no simulation. A second
-reading of the plan added case R2.1. Each case below was fixed in the plan or
-in the circuit, and each names the bench or run that covers it. A run marked
-"to come" has not been made yet.
+reading of the plan added case R2.1. The first cut was then reviewed by a CI
+run on a clean clone, by reading its netlists, benches and open items, and by
+one more run of the oscillator at ff, 125 C, 1.62 V, which gave cases R3.1 to
+R3.7 (section 3). Each case below was fixed in the plan or in the circuit, and
+each names the bench or run that covers it. A run marked "to come" has not
+been made yet.
 
 2 Cases
 =======
@@ -134,3 +137,84 @@ The table gives each failing case, its severity, the fix and the covering test.
        tt, ss_cold and ff_hot. Block bench core_step settles with no ringing
        at five corners. The planted fault ota2_miller_cap (the capacitor
        across the mirror) reads -53 degrees at tt and fails the row.
+
+3 Review of the first cut
+=========================
+
+The table gives the cases found in the first cut, in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R3.1
+     - At ff, 125 C, 1.62 V the sequencer's kit flip-flop changed state inside
+       one solver step with its clock low, so toggles were lost at most
+       decisions there and in 2 of 20 mismatch samples at tt.
+     - serious
+     - The whole-circuit benches co-simulate the synthesised kit-cell
+       netlist in Icarus through d_cosim (design notes, section 4.1).
+     - make decision (doc/decision_record.txt): with kit cells 3 of 39
+       select edges had no toggle within 5 ns at ff, 125 C, 1.62 V, and none
+       of 10 with the logic co-simulated. Rows osc_half_period_faults,
+       supply_half_period_faults and trim_half_period_faults @@R31
+   * - R3.2
+     - vr1b fell about 200 mV below the timing nodes when a precharge
+       started, forward biasing the junctions of the switches whose wells sit
+       on vr1b.
+     - moderate
+     - @@R32FIX
+     - Rows osc_junction_bias, supply_junction_bias and trim_junction_bias,
+       at most 100 mV over the measured periods: @@R32
+   * - R3.3
+     - A whole-circuit transient cost 3.8 s of analysis per simulated
+       microsecond at ff, 125 C, 1.62 V, against 0.5.
+     - serious
+     - Co-simulated logic, trapezoidal integration and KLU, records sized to
+       the slowest corner's wake-up and twelve periods (design notes,
+       section 4.4).
+     - CI prints the analysis time of each oscillator run per simulated
+       microsecond: @@R33. The target of 0.5 s/us is not met (open).
+   * - R3.4
+     - CI summed log lines that the decks never printed, so every bench read
+       0 s.
+     - minor
+     - Every whole-circuit deck ends with rusage, and CI sums "Total analysis
+       time" over each bench's logs.
+     - The CI log.
+   * - R3.5
+     - A record that lost a toggle gave no figure, which a row cannot tell
+       from a run that did not happen.
+     - moderate
+     - osc, supply and trim print the half periods of the ten measured
+       periods that lie more than 0.2 % from their own capacitor's median.
+     - Rows osc_half_period_faults, supply_half_period_faults and
+       trim_half_period_faults, at most 0, at every corner and sample.
+       Tests freq-halves-* catch a 0.6 % half period and a median taken
+       over both capacitors.
+   * - R3.6
+     - The mismatch spread was 2.07 % over 18 samples against 2 %, with no
+       block's share measured.
+     - serious
+     - @@R36FIX
+     - Row spread_mismatch over all 20 samples: @@R36
+   * - R3.7
+     - Co-simulated logic read unknown values between the bridge thresholds,
+       put ideal thresholds after the comparator, ran in seconds and never saw
+       the reset.
+     - serious
+     - Kit buffers at transistor level on every input and output, bridges
+       with one threshold at VDDD/2 and 1 ps of delay, the kit's functional
+       models with their level-sensitive reset under a 1 ps timescale, one
+       transient for each ngspice process, and pd sent inverted so that the
+       operating point is power-down.
+     - make decision at tt with first-order integration: the first decision
+       of both views fell within 0.6 ns, the start-up edges that followed
+       differed by up to 418 ns, and the kit-cell view flipped at 15.06 us,
+       before the oscillator settles, so the views were not compared in
+       steady state (open).

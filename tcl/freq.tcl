@@ -162,6 +162,10 @@ proc freq::wake {path threshold enable_time {periods 10} {tolerance 0.01}} {
 # signal that still moves in that tail fails.
 proc freq::settle_time {path start {tolerance 0.01} {tail 5e-6}} {
     lassign [read_wave $path] times values
+    return [settle_series $path $times $values $start $tolerance $tail]
+}
+
+proc freq::settle_series {name times values start tolerance tail} {
     set end [lindex $times end]
     set sum 0.0
     set count 0
@@ -176,14 +180,14 @@ proc freq::settle_time {path start {tolerance 0.01} {tail 5e-6}} {
         }
     }
     if {$count < 2} {
-        error "$path has too few samples in its last [expr {$tail * 1e6}] us"
+        error "$name has too few samples in its last [expr {$tail * 1e6}] us"
     }
     set final [expr {$sum / $count}]
     if {$final == 0.0} {
-        error "$path ends at zero"
+        error "$name ends at zero"
     }
     if {($high - $low) > 0.25 * $tolerance * abs($final)} {
-        error "$path still moves at its end"
+        error "$name still moves at its end"
     }
     set last_out $start
     foreach time $times value $values {
@@ -192,6 +196,42 @@ proc freq::settle_time {path start {tolerance 0.01} {tail 5e-6}} {
         }
     }
     return [expr {$last_out - $start}]
+}
+
+# interval means
+# The mean of a signal over each interval between successive edges, each
+# stamped with the interval's end, as {ends means}. Used for currents that
+# each toggle of the oscillator disturbs.
+proc freq::interval_means {times values edges} {
+    if {[llength $edges] < 2} {
+        error "fewer than two edges"
+    }
+    set ends {}
+    set means {}
+    foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
+        if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+            error "an interval lies outside the record"
+        }
+        set area 0.0
+        set previous_time $start
+        set previous_value [value_at $times $values $start]
+        foreach time $times value $values {
+            if {$time <= $start} {
+                continue
+            }
+            if {$time >= $stop} {
+                break
+            }
+            set area [expr {$area + 0.5 * ($value + $previous_value) * ($time - $previous_time)}]
+            set previous_time $time
+            set previous_value $value
+        }
+        set value [value_at $times $values $stop]
+        set area [expr {$area + 0.5 * ($value + $previous_value) * ($stop - $previous_time)}]
+        lappend ends $stop
+        lappend means [expr {$area / ($stop - $start)}]
+    }
+    return [list $ends $means]
 }
 
 # largest difference
@@ -279,6 +319,6 @@ proc freq::value_at {times values time} {
     if {$time_high == $time_low} {
         return [lindex $values $low]
     }
-    set share [expr {($time - $time_low) / ($time_high - $time_low)}]
+    set share [expr {double($time - $time_low) / ($time_high - $time_low)}]
     return [expr {[lindex $values $low] + $share * ([lindex $values $high] - [lindex $values $low])}]
 }

@@ -22,8 +22,8 @@ proc record::frequency {folder prefix threshold} {
 }
 
 # junction forward bias
-# The precharge and mux pfets have their wells on vr1b, so a timing node above
-# vr1b forward biases a p+ junction, and a node below VSS an n+ one. Taken over
+# The precharge and mux pfets have their wells on VDDA, so a timing node above
+# VDDA forward biases a p+ junction, and a node below VSS an n+ one. Taken over
 # the last ten periods of the record.
 proc record::junction_bias {folder prefix threshold} {
     lassign [wave $folder $prefix clk] clk_times clk_values
@@ -31,13 +31,13 @@ proc record::junction_bias {folder prefix threshold} {
     if {$start eq ""} {
         error "[file join $folder ${prefix}clk.txt] holds fewer than ten periods"
     }
-    lassign [wave $folder $prefix vr1b] times well
+    lassign [wave $folder $prefix vdda] times well
     set zeros [lrepeat [llength $times] 0.0]
-    set bias [freq::peak_difference $times $zeros $well $start]
-    foreach node {ca cb vc} {
+    set bias -Inf
+    foreach node {ca cb vc vr1b} {
         lassign [wave $folder $prefix $node] node_times values
         if {$node_times ne $times} {
-            error "${prefix}$node.txt and ${prefix}vr1b.txt are on different time axes"
+            error "${prefix}$node.txt and ${prefix}vdda.txt are on different time axes"
         }
         set bias [expr {max($bias, [freq::peak_difference $times $values $well $start])}]
         set bias [expr {max($bias, [freq::peak_difference $times $zeros $values $start])}]

@@ -6,8 +6,8 @@ source [file join [file dirname [info script]] record.tcl]
 
 namespace eval runs {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable saved {clk xdut.xramp.ca xdut.xramp.cb xdut.vc xdut.vr1b}
-    variable names {clk ca cb vc vr1b}
+    variable saved {clk xdut.xramp.ca xdut.xramp.cb xdut.vc xdut.vr1b vdda}
+    variable names {clk ca cb vc vr1b vdda}
 }
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {

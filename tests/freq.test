@@ -164,6 +164,10 @@ test freq-value-at {a value between samples is interpolated} -body {
     freq::value_at {0.0 1.0 3.0} {0.0 2.0 -2.0} 2.0
 } -result 0.0
 
+test freq-value-at-integers {integer times are not divided as integers} -body {
+    freq::value_at {0 4} {0 4} 1
+} -result 1.0
+
 test freq-value-at-sample {a value at a sample is that sample} -body {
     freq::value_at {0.0 1.0 3.0} {0.0 2.0 -2.0} 1.0
 } -result 2.0
@@ -275,6 +279,21 @@ test freq-shift-order {the runs may come in either order} -body {
 test freq-shift-count {unequal counts fail} -body {
     freq::largest_shift {1.0 2.0} {1.0}
 } -returnCodes error -match glob -result {2 entries against 1}
+
+# interval means
+test freq-interval-means {a square wave averages to its mean over each period} -body {
+    lassign [freq::interval_means {0 1 1 2 2 3 3 4} {0 0 2 2 0 0 2 2} {0.5 2.5}] ends means
+    list $ends $means
+} -result {2.5 1.0}
+
+test freq-interval-means-unequal {unequal intervals each take their own mean} -body {
+    lassign [freq::interval_means {0 4} {0 4} {0 1 4}] ends means
+    list $ends $means
+} -result {{1 4} {0.5 2.5}}
+
+test freq-interval-means-outside {an interval beyond the record fails} -body {
+    freq::interval_means {0 1} {0 1} {0 2}
+} -returnCodes error -match glob -result {*outside the record}
 
 removeDirectory freq_work
 cleanupTests

@@ -144,10 +144,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 320 1040 0 0 {name=Cc model=cap_mim_m3_1 W=25 
 C {devices/lab_pin.sym} 320 1010 0 0 {name=l93 lab=vr1b}
 C {devices/lab_pin.sym} 320 1070 0 0 {name=l94 lab=cz}
 T {W/L 25/25: Miller capacitor, about 1.3 pF} 360 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1040 0 0 {name=Cres model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1040 0 0 {name=Cres model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 640 1010 0 0 {name=l95 lab=vr1b}
 C {devices/lab_pin.sym} 640 1070 0 0 {name=l96 lab=VSS}
-T {W/L 60/60: 7 pF, keeps the unloaded loop stable} 680 1080 0 0 0.2 0.2 {}
+T {W/L 80/80: 12.8 pF, 52 degrees with the switches open at ff cold} 680 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 1040 0 0 {name=Mxoff L=0.6 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 1070 0 0 {name=l97 lab=x}
 C {devices/lab_pin.sym} 940 1040 0 0 {name=l98 lab=pd_b}

@@ -85,13 +85,13 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -60 0 0 {name=MPCA L=0.4 W=6 nf=1 mult=1 
 C {devices/lab_pin.sym} 600 -90 0 0 {name=l49 lab=vr1b}
 C {devices/lab_pin.sym} 560 -60 0 0 {name=l50 lab=pa_g}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l51 lab=ca}
-C {devices/lab_pin.sym} 600 -60 0 0 {name=l52 lab=vr1b}
-T {lvt W/L 6/0.4, well on vr1b: Vsg 0.95 V, on at ss cold} 640 -100 0 0 0.20 0.20 {}
+C {devices/lab_pin.sym} 600 -60 0 0 {name=l52 lab=VDDA}
+T {lvt W/L 6/0.4, well on VDDA: 4.3 kOhm at ss cold, stays reverse biased when vr1b dips} 640 -100 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -60 0 0 {name=MPCB L=0.4 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 900 -90 0 0 {name=l53 lab=vr1b}
 C {devices/lab_pin.sym} 860 -60 0 0 {name=l54 lab=pb_g}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l55 lab=cb}
-C {devices/lab_pin.sym} 900 -60 0 0 {name=l56 lab=vr1b}
+C {devices/lab_pin.sym} 900 -60 0 0 {name=l56 lab=VDDA}
 T {Comparator input mux} -100 100 0 0 0.30 0.30 {}
 C {sky130_fd_pr/nfet_01v8.sym} -60 200 0 0 {name=MXAN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -40 170 0 0 {name=l57 lab=vc}
@@ -103,8 +103,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 200 0 0 {name=MXAP L=0.35 W=1 nf=1 mult=1
 C {devices/lab_pin.sym} 260 170 0 0 {name=l61 lab=ca}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l62 lab=gb_d}
 C {devices/lab_pin.sym} 260 230 0 0 {name=l63 lab=vc}
-C {devices/lab_pin.sym} 260 200 0 0 {name=l64 lab=vr1b}
-T {lvt 1/0.35: passes the 0.95 V end} 300 160 0 0 0.20 0.20 {}
+C {devices/lab_pin.sym} 260 200 0 0 {name=l64 lab=VDDA}
+T {lvt 1/0.35, well on VDDA: passes the 0.95 V end} 300 160 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 540 200 0 0 {name=MXBN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 560 170 0 0 {name=l65 lab=vc}
 C {devices/lab_pin.sym} 520 200 0 0 {name=l66 lab=gb_d}
@@ -114,7 +114,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 200 0 0 {name=MXBP L=0.35 W=1 nf=1 mult=1
 C {devices/lab_pin.sym} 860 170 0 0 {name=l69 lab=cb}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l70 lab=ga_d}
 C {devices/lab_pin.sym} 860 230 0 0 {name=l71 lab=vc}
-C {devices/lab_pin.sym} 860 200 0 0 {name=l72 lab=vr1b}
+C {devices/lab_pin.sym} 860 200 0 0 {name=l72 lab=VDDA}
 T {C_A and C_B, ten 26.93 um units each (14.7 pF)} -100 360 0 0 0.30 0.30 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -60 460 0 0 {name=CA1 model=cap_mim_m3_1 W=26.93 L=26.93 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -60 430 0 0 {name=l73 lab=ca}

@@ -7,8 +7,9 @@ ref_stab
 .param vref=1.2
 .include spice/reference.spice
 
-* next-block loads
-.subckt ref_loads i0 ib_core ib_d1 ib_d2 ib_d3 vr2 vr1b swg
+* next-block loads, with C_A selected in the ramp block and pre_b closing the
+* precharge switch onto C_B
+.subckt ref_loads i0 ib_core ib_d1 ib_d2 ib_d3 vr2 vr1b pre_b vdda vddd
 xr0a   i0 r0_1 0 sky130_fd_pr__res_high_po W=1.41 L=110 mult=1 m=1
 xr0b   r0_1 r0_2 0 sky130_fd_pr__res_high_po W=1.41 L=110 mult=1 m=1
 xr0c   r0_2 r0_3 0 sky130_fd_pr__res_high_po W=1.41 L=110 mult=1 m=1
@@ -24,12 +25,18 @@ xdd2   ib_d2 ib_d2 0 0 sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4
 xdd3   ib_d3 ib_d3 0 0 sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xcmp   cmp_d vr2 cmp_d cmp_d sky130_fd_pr__pfet_01v8_lvt L=13 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 vcmp   cmp_d 0 1.0
-xsw    cap swg vr1b vr1b sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-ccap   cap 0 14.7p
+vsel   sel 0 0
+vprea  pre_a 0 0
+vmd    md 0 0.7
+xramp  vdda vddd 0 vr1b md sel pre_a pre_b vc ramp
+cw_vr1b vr1b 0 40f
+cw_vc  vc 0 20f
+cw_md  md 0 30f
 .ends ref_loads
 
 * supplies, running
 vdda   vdda 0 {vdd}
+vddd   vddd 0 {vdd}
 vref   vref_src 0 {vref}
 vpd    pd 0 0
 vpdb   pd_b 0 {vdd}
@@ -40,23 +47,23 @@ xrefa  vdda 0 vref_a pd pd_b a_vr1b a_vr2 a_i0 a_core a_d1 a_d2 a_d3 a_rd a_rs a
 +      reference_loops
 vza    a_rs a_rd dc 0 ac 1
 iza    0 a_rs dc 0 ac 0
-xlda   a_i0 a_core a_d1 a_d2 a_d3 a_vr2 a_vr1b vdda ref_loads
+xlda   a_i0 a_core a_d1 a_d2 a_d3 a_vr2 a_vr1b 0 vdda vddd ref_loads
 
-* buffer loop, switch open
+* buffer loop, precharge switches open
 rrefb  vref_src vref_b 1k
 xrefb  vdda 0 vref_b pd pd_b b_vr1b b_vr2 b_i0 b_core b_d1 b_d2 b_d3 b_rvi b_rvi b_fb
 +      reference_loops
 vzb    b_fb b_vr1b dc 0 ac 1
 izb    0 b_fb dc 0 ac 0
-xldb   b_i0 b_core b_d1 b_d2 b_d3 b_vr2 b_vr1b vdda ref_loads
+xldb   b_i0 b_core b_d1 b_d2 b_d3 b_vr2 b_vr1b 0 vdda vddd ref_loads
 
-* buffer loop, precharge switch closed on 14.7 pF
+* buffer loop, precharge switch closed on C_B
 rrefc  vref_src vref_c 1k
 xrefc  vdda 0 vref_c pd pd_b c_vr1b c_vr2 c_i0 c_core c_d1 c_d2 c_d3 c_rvi c_rvi c_fb
 +      reference_loops
 vzc    c_fb c_vr1b dc 0 ac 1
 izc    0 c_fb dc 0 ac 0
-xldc   c_i0 c_core c_d1 c_d2 c_d3 c_vr2 c_vr1b 0 ref_loads
+xldc   c_i0 c_core c_d1 c_d2 c_d3 c_vr2 c_vr1b vddd vdda vddd ref_loads
 
 .control
 set num_threads=1
