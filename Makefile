@@ -153,16 +153,19 @@ decision: all
 # ss, -40 C, 1.62 V is the sign-off corner ss_cold; the other three crossings
 # are corners of benches/crossings/crossings.toml.
 CROSSINGS        := ss_cold ff_hot_low ss_passives_low ff_passives_high
-CROSSING_BENCHES := ref_ratio core_op ramp_cycle cmp_delay delay_timing osc
+CROSSING_BENCHES := ref_ratio core_step ramp_cycle cmp_delay delay_timing osc
 
+# The corners run side by side, one ngspice process each.
 crossings: all
+	@mkdir -p $(BUILD)/crossings
+	@for corner in $(CROSSINGS); do \
+	    ( for bench in $(CROSSING_BENCHES); do \
+	          signoff sim benches/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	              --out $(BUILD)/crossings/$${corner}_$$bench 2>&1 | grep -v '^Not a sign-off'; \
+	      done > $(BUILD)/crossings/$$corner.txt ) & \
+	done; wait
 	@{ echo "# crossings_record.txt  Benches at the corner crossings, written by make crossings"; \
-	   for corner in $(CROSSINGS); do \
-	       for bench in $(CROSSING_BENCHES); do \
-	           signoff sim benches/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
-	               --out $(BUILD)/crossings/$${corner}_$$bench 2>&1 | grep -v '^Not a sign-off'; \
-	       done; \
-	   done; } > doc/crossings_record.txt
+	   for corner in $(CROSSINGS); do cat $(BUILD)/crossings/$$corner.txt; done; } > doc/crossings_record.txt
 	@cat doc/crossings_record.txt
 
 # ------------------------------------------------------------------------------
@@ -172,9 +175,14 @@ crossings: all
 OSC_RUN  ?= $(BUILD)/signoff/germu/spec/osc/tt
 TRIM_RUN ?= $(BUILD)/signoff/germu/spec/trim/tt_vdd_1.8
 
-plots:
+PYTHON_EXE ?= python3
+
+# gnuplot is installed here where missing, since the machines come without it.
+plots: layout
+	command -v gnuplot >/dev/null || { apt-get update -q && apt-get install -y -q gnuplot-nox; }
 	gnuplot -e "run='$(OSC_RUN)'; start=120; out='doc/osc_period.png'" doc/plots/osc_period.gp
 	gnuplot -e "sweep='$(TRIM_RUN)/trim_sweep.txt'; out='doc/trim_tt.png'" doc/plots/trim_sweep.gp
+	$(PYTHON_EXE) doc/plots/core_layout.py $(BUILD)/layout doc/core_layout.png
 
 clean:
 	rm -rf $(BUILD)

@@ -28,7 +28,7 @@ xload   clk 0 0 vdriver vdriver clk_b sky130_fd_sc_hd__inv_1
 
 .save v(clk) v(en) i(vdda) i(vddd) i(vref_source) v(xdut.vc) v(xdut.vr2) v(xdut.cmp)
 + v(xdut.sel) v(xdut.xramp.ca) v(xdut.xramp.cb) v(xdut.vr1b) v(vdda)
-.tran 100n 150u
+.tran 100n 180u
 
 .control
 set num_threads=1
@@ -48,9 +48,9 @@ wrdata vr1b.txt v(xdut.vr1b)
 wrdata vdda.txt v(vdda)
 
 * running current
-meas tran i_vdda avg i(vdda)        from=80u to=150u
-meas tran i_vddd avg i(vddd)        from=80u to=150u
-meas tran i_vref avg i(vref_source) from=80u to=150u
+meas tran i_vdda avg i(vdda)        from=100u to=180u
+meas tran i_vddd avg i(vddd)        from=100u to=180u
+meas tran i_vref avg i(vref_source) from=100u to=180u
 let idd = -(i_vdda + i_vddd + i_vref) * 1e6
 echo idd_ua = $&idd
 .endc

@@ -39,63 +39,30 @@ follows µn·Cox/C_MIM and holds no threshold voltage to first order.
 
 ## 2 Results
 
-The table below is spec/table.md of one `signoff run signoff/germu.toml`, made
-in a clean clone of commit d3b8b7f on 2026-12-20 (before the core step rows
-were added). Every figure comes from schematic netlists at tt, ss_cold and
-ff_hot, with 20 mismatch samples at tt. No block is drawn yet, so no figure
-comes from an extracted layout. The run ended SIGNOFF FAIL because the
-spread and supply rows had no figure at some runs; both are now listed in
-`signoff/pending` with their reasons and figures.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Frequency before trim at 27 C, 1.8 V, typical; signed off with the core extracted | at least 127.5, at most 172.5 | 146.48 | kHz | tt | 146.48 | 146.48 | met on the schematic |
-| Frequency before trim at every corner, within the trim range | at least 75, at most 300 | 113.05 | kHz | ff_hot | 113.05 | 182.99 | met on the schematic |
-| Mismatch spread before trim at 27 C over 20 fixed seeds, sigma/mean; 3 sigma within 6 % | at most 0.02 |  |  |  |  |  | not measured |
-| Residual after two-point trim and batch polynomial, -40 to 125 C at seven temperatures, exact temperature | at most 1 |  | % |  |  |  | not measured |
-| Residual after trim, stretch target | at most 0.5 |  | % |  |  |  | not measured (stretch) |
-| Frequency change from 1.62 to 1.98 V; signed off with the core extracted | at most 2 |  | %/V |  |  |  | not measured |
-| Enable to the first period within 1 % of the settled period | at most 100 | 60.254 | us | ff_hot | 37.993 | 60.254 | met on the schematic |
-| Wake-up, stretch target | at most 30 | 60.254 | us | ff_hot | 37.993 | 60.254 | missed on the schematic (stretch) |
-| Supply current while running, VDDA, VDDD and VREF together | at most 60 | 23.449 | uA | tt | 23.449 | 23.449 | met on the schematic |
-| Power-down current of the analog blocks, VDDA and VREF together | at most 0.5 | 0.020399 | uA | ff_hot | 0.020399 | 0.020399 | met on the schematic |
-| Self-biased core from enable to within 1 % of its settled current | at most 50 | 46.19 | us | ff_hot | 30.773 | 46.19 | met on the schematic |
-| Phase margin of the loop that holds R0 at VR | at least 45 | 52.666 | deg | ff_hot | 52.666 | 70.299 | met on the schematic |
-| Phase margin of the low-voltage mirror servo, the core's own loop | at least 45 | 90.614 | deg | ss_cold | 90.614 | 98.819 | met on the schematic |
-| Least phase margin of the reference block's loops (V-to-I and Vr1 buffer) | at least 45 | 46.025 | deg | ss_cold | 46.025 | 57.157 | met on the schematic |
-| Real-number model against the transistors on frequency | at most 1 |  | % |  |  |  | not measured |
-| Failed checks in the sequencer's self-checking bench | at most 0 |  |  |  |  |  | not measured |
-| Outputs left unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed sequencer, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed sequencer, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Detailed-routing violations and unrouted nets of the sequencer | at most 0 |  |  |  |  |  | not measured |
-
-The trim sweep runs outside CI (`make trim`). At tt it gave A = 6.94e8 and
-B = -1.483 (f in Hz, T in kelvin) and a largest residual of 0.39 % over the
-seven temperatures with the power law alone. The batch polynomial in
-`tcl/batch_poly.tcl` was then fitted on that sweep, so the typical residual
-(0.075 %) is no test of it.
-At ss_cold, the first corner that tests the polynomial, the largest residual
-was 0.13 % (B = -1.478). The ff_hot sweep has not been run to the end. The
-record is in `doc/trim_record.txt`.
+The table below is spec/table.md of `signoff run signoff/germu.toml` in the CI
+run named under it. @@TABLE
 
 ![One period at tt](doc/osc_period.png)
 
 ![Trim sweep at tt](doc/trim_tt.png)
 
-The plots are made by `make plots` from the tt run of `make check` and the tt
-run of the trim sweep, both on schematic netlists.
+![Core layout](doc/core_layout.png)
+
+The first two plots are made by `make plots` from the tt runs of the osc and
+trim benches of `make check`. The third shows the four drawn core cells
+(nmos_array, pmos_mirror, ota2 and ota1) as their Magic scripts draw them.
 
 ## 3 Use
 
 The project needs `signoff`, the sign-off command installed on the design
-machines, besides ngspice, xschem, Yosys (with read_slang), tclsh and the
-SKY130 PDK under `PDK_ROOT`, and gnuplot for `make plots`. Only a run whose last line is SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`.
+machines, besides ngspice (with KLU and d_cosim), Icarus Verilog, xschem,
+Yosys (with read_slang), Magic, netgen, KLayout, tclsh and the SKY130 PDK
+under `PDK_ROOT`. `make plots` installs gnuplot where it is missing. Only a
+run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`.
 
 The oscillator at the typical corner, printing frequency, wake-up time and
-supply current (about 12 CPU minutes):
+supply current (about 5 CPU minutes):
 
 ```
 make osc
@@ -109,9 +76,21 @@ make check
 ```
 
 CI runs `bash .ci/run`, which installs what is missing and calls `make check`.
-`make test` runs the Tcl tests alone, `make osc CORNER=ss_cold` runs the
-oscillator at another corner, and `make trim` runs the trim sweep, which is
-too long for CI, and records it in `doc/trim_record.txt`.
+`make test` runs the Tcl tests alone and `make osc CORNER=ss_cold` runs the
+oscillator at another corner. Three targets run outside CI and record what
+they printed, failures too: `make crossings` runs each block's shortest bench
+and the oscillator at the corner crossings (doc/crossings_record.txt), `make
+decision` runs the sequencer's decisions with the logic as kit cells and
+co-simulated (doc/decision_record.txt), and `make osc-dr8` starts the
+oscillator with C_A just above Vr2 (doc/dr8_record.txt). `make batch-poly`
+fits the trim's batch polynomial on the typical sweep.
+
+The whole-circuit benches run the sequencer's synthesised kit-cell netlist in
+Icarus through ngspice's d_cosim, with kit buffers at transistor level on every
+logic input and output (spice/logic_cosim.spice), because the kit flip-flop at
+transistor level changed state with its clock low in ngspice (Germu design
+notes, section 4.1). The four drawn core cells are simulated from their extracted
+layout in every bench, and the other blocks from their schematics.
 
 ## 4 Ports
 
@@ -131,10 +110,11 @@ The macro `germu` (spice/germu.spice) has these ports.
 | Path | Contents |
 |------|----------|
 | xschem/ | leaf cells, xschem schematics on the kit's symbols |
-| spice/ | reference, core, sequencer and top levels, hand-written SPICE |
-| rtl/ | sequencer logic, SystemVerilog |
-| benches/ | sign-off benches, plain ngspice decks, and block benches in benches/blocks/ |
-| tcl/ | frequency extraction, trim fit, sequencer synthesis and bench scripts |
+| spice/ | reference, core, sequencer and top levels, hand-written SPICE, and the two views of the logic |
+| rtl/ | sequencer logic, SystemVerilog, and its co-simulation wrapper |
+| layout/ | Magic scripts of the drawn core cells |
+| benches/ | sign-off benches, plain ngspice decks, block benches in benches/blocks/ and benches/cells/, and the configurations of the targets outside CI |
+| tcl/ | frequency extraction, trim fit, whole-circuit runs, sequencer synthesis and bench scripts |
 | tests/ | Tcl tests, planted faults in tests/faults/ |
-| signoff/ | sign-off configuration, locked limits, open items |
-| doc/ | design review, design notes, datasheet plots and their gnuplot scripts |
+| signoff/ | sign-off configurations (the whole circuit and each drawn cell), locked limits, open items |
+| doc/ | design review, design notes, run records, datasheet plots and their scripts |
