@@ -17,7 +17,7 @@ CORNER     ?= tt
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS    := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all netlist seq layout test check osc osc-dr8 decision crossings signoff batch-poly plots clean
+.PHONY: all netlist seq layout test check osc osc-dr8 decision crossings mismatch signoff batch-poly plots clean
 
 all: netlist seq layout
 
@@ -167,6 +167,22 @@ crossings: all
 	@{ echo "# crossings_record.txt  Benches at the corner crossings, written by make crossings"; \
 	   for corner in $(CROSSINGS); do cat $(BUILD)/crossings/$$corner.txt; done; } > doc/crossings_record.txt
 	@cat doc/crossings_record.txt
+
+# ------------------------------------------------------------------------------
+# Block shares of the mismatch spread, outside CI
+# ------------------------------------------------------------------------------
+
+# The core's deck reads M1's current by device name, so it runs on the
+# schematic of the drawn cells.
+MISMATCH_RUNS := mm_reference mm_core mm_comparator mm_ramp
+
+mismatch: all
+	for bench in $(MISMATCH_RUNS); do \
+	    signoff sim benches/mismatch/mismatch.toml $$bench --corner tt --samples 20 \
+	        $$( [ $$bench = mm_core ] && echo --schematic ) --out $(BUILD)/signoff/mismatch_$$bench || exit 1; \
+	done
+	tclsh tcl/mismatch_shares.tcl $(addprefix $(BUILD)/signoff/mismatch_,$(MISMATCH_RUNS)) > doc/mismatch_record.txt
+	@tail -6 doc/mismatch_record.txt
 
 # ------------------------------------------------------------------------------
 # Datasheet plots, from the runs of make check

@@ -128,6 +128,18 @@ its fix. Figures come from schematic simulations at the corner named.
    About 17 fF of parasitic capacitance made the MIM capacitors shrink to
    3.1 x 3.1 um (delay) and 10.25 x 10.25 um (watchdog).
 
+3.8 Junctions of the timing nodes forward biased when vr1b dipped
+   vr1b fell by 137 to 251 mV when a precharge started, while the wells of the
+   precharge and mux pfets sat on vr1b, so the junctions on ca, cb and vc
+   were forward biased by up to 220 mV (block bench ref_precharge, five
+   corners). Charge sharing alone pulls vr1b down by about 0.3 V with 7.2 pF
+   on it, and a softer precharge still left about 100 mV. The four wells now
+   sit on VDDA, which keeps every p+ junction reverse biased by at least
+   0.47 V. The body effect raises the switch's resistance to 4.3 kOhm at
+   ss, -40 C, and it still passes 0.95 V. vr1b's output capacitor grew from
+   7.2 to 12.8 pF, which gives the Vr1 buffer 52 to 61 degrees with its
+   switches open and 57 to 73 degrees with one closed over five corners.
+
 4 Whole circuit
 ===============
 
@@ -194,3 +206,40 @@ its fix. Figures come from schematic simulations at the corner named.
    costs about 370 accepted time points, mostly within 3 ns of the comparator
    edge, at the fall of cmp 30 to 100 ns later, and at the start of the
    precharge.
+
+5 Mismatch
+==========
+
+5.1 Block shares of the spread
+   Each block was run alone over the 20 seeds of spread_mismatch at tt
+   (make mismatch, doc/mismatch_record.txt). As shares of sigma(f)/f: the
+   reference 2.26 % (the V-to-I OTA's offset 2.00 %, the Vr1 buffer's offset
+   0.53 %, the I0 mirror 0.52 %), the core at a fixed I0 0.92 % (OA1's
+   offset through I1 1.01 %, MD against M1 0.29 %), the comparator 0.48 %
+   (t_d sigma 16.4 ns) and the capacitor ratio 0.004 %. Their root sum
+   square is 2.49 %, against the plan's budget of 1.4 %. A block run alone
+   draws other random values than the same seed in the whole circuit, so the
+   shares compare in spread only.
+
+5.2 V-to-I offset, first attempt: resizing
+   Its offset sigma is 1.79 mV over 60 samples. From the operating-point gm,
+   the lvt input pair gives 1.03 mV, the four nfet mirror devices 1.14 mV
+   and the pfet mirror 0.63 mV. A 30/30 pair, longer loads (16/20 with an
+   8/32 pfet mirror), a larger I0 mirror and a 60/7.5 pair were each run at
+   tt, ss_cold and ff_hot. Each cut the offset to 0.8 to 1.4 mV but took the
+   loop below 45 degrees (33 degrees at ss_cold), I0's start-up past 10 us
+   (up to 24 us) or the pair's headroom at ff_hot below 0.1 V (0.077 V).
+   Larger comparator pairs cut its offset from 2.15 to 1.4 mV at 6 to 28 ns
+   more t_d. Nothing was changed.
+
+5.3 V-to-I offset, second attempt: degenerated mirrors
+   res_high_po degeneration of the nfet and pfet mirrors, with and without a
+   doubled pair and extra capacitance on g0, gave an estimated 0.83 to
+   1.59 mV. Every variant that cut it by more than 10 % lost phase margin
+   (26 to 43 degrees), I0's start-up at ss_cold (11.8 to 24.9 us) or the
+   pair's headroom at ff_hot (0.084 V). At ss_cold the start-up kick pulls
+   g0 to 0.15 V, I0 overshoots to about 2.8 uA and Mnb sits in triode for
+   about 3.5 us, and degeneration adds its drop exactly there. Nothing was
+   changed. A gentler start-up kick, which would free start-up time for a
+   larger pair and degeneration, is the next attempt.
+
