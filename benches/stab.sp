@@ -6,41 +6,47 @@ Germu loop stability of the core and the reference
 .param vdd=1.8
 .param vref=1.2
 .param v1=0 i1=0 v2=0 i2=0 cfz=1 ia=0 cz=1e-18
-.include ../spice/core.spice
-.include ../spice/reference.spice
+.include ../spice/germu.spice
 
 * supplies and enable
 vdda   vdda   0  {vdd}
-vlogic vlogic 0  1.8
-xinv1  vlogic 0 0 vlogic vlogic pd   sky130_fd_sc_hd__inv_1
-xinv2  pd    0 0 vlogic vlogic pd_b sky130_fd_sc_hd__inv_1
+vddd   vddd   0  {vdd}
+xinv1  vddd   0 0 vddd vddd pd   sky130_fd_sc_hd__inv_1
+xinv2  pd     0 0 vddd vddd pd_b sky130_fd_sc_hd__inv_1
 
-* reference currents
-* I0 and ib_core are copies of VR/Rvi through a copy of Rvi, so VR = I0.R0 at
-* every corner as in the macro
-vvr    rv0 0 {vref*4/24}
-xrvi1 rv0 rv1 0 sky130_fd_pr__res_high_po W=1.41 L=110 mult=1 m=1
-xrvi2 rv1 rv2 0 sky130_fd_pr__res_high_po W=1.41 L=110 mult=1 m=1
-xrvi3 rv2 rv3 0 sky130_fd_pr__res_high_po W=1.41 L=110 mult=1 m=1
-xrvi4 rv3 rv4 0 sky130_fd_pr__res_high_po W=1.41 L=110 mult=1 m=1
-xrvi5 rv4 rv5 0 sky130_fd_pr__res_high_po W=1.41 L=110 mult=1 m=1
-xrvi6 rv5 rv6 0 sky130_fd_pr__res_high_po W=1.41 L=110 mult=1 m=1
-xrvi7 rv6 rv7 0 sky130_fd_pr__res_high_po W=1.41 L=110 mult=1 m=1
-xrvi8 rv7 rv8 0 sky130_fd_pr__res_high_po W=1.41 L=110 mult=1 m=1
-vmr    rv8 0 0
-fi0    0 i0s vmr 1
-ri0    i0s i0 1k
-fib    0 ibs vmr 1
-rib    ibs ib 1k
+* node reference, 1 kOhm source
+vref   vref_src 0 {vref}
 
-* ramp and comparator loads
-vhold  hold 0 0.7
-rhold  hold cm 10k
-cmd    cm 0 14.7p
-xsw    cm vlogic md 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 mult=1 m=1
-xpcmp  ib_cmp ib_cmp vdda vdda sky130_fd_pr__pfet_01v8_lvt L=3.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+* ---------------------------------------------------------------------------
+* Loads of the macro's own blocks
+* ---------------------------------------------------------------------------
 
-* core cells as in core.spice, both loops opened for injection
+* Ramp, comparator, delay cells and watchdog as in germu.spice, with the
+* logic's outputs held: C_A selected and its precharge open, C_B unselected
+* and its precharge set by pre_b. MD's drain is held near the middle of a ramp
+* through 10 kOhm, since at DC C_A would discharge to VSS.
+.subckt ramp_loads vdda vddd pd pd_b md ib_cmp vr1b vr2 ib_d1 ib_d2 ib_d3 i0 ib_core pre_b
+xramp       vdda vddd 0 vr1b md sel pre_a pre_b vc ramp
+xcomparator vdda 0 vc vr2 ib_cmp pd pd_b cmp comparator
+xdelay_a    vddd 0 sel sel_late ib_d1 delay
+xdelay_b    vddd 0 unsel_start unsel_late ib_d2 delay
+xwatchdog   vddd 0 toggle watchdog ib_d3 watchdog
+xwires      0 i0 ib_core md ib_cmp vr1b vr2 vc cmp sel pre_a pre_b pd pd_b ib_d1 ib_d2 ib_d3
++           germu_wires
+vsel        sel 0 0
+vpre_a      pre_a 0 0
+vunsel      unsel_start 0 {vdd}
+vtoggle     toggle 0 0
+vmid        mid 0 0.7
+rmid        mid md 10k
+.ends ramp_loads
+
+* ---------------------------------------------------------------------------
+* Core loops
+* ---------------------------------------------------------------------------
+
+* reference closed, core cells as in core.spice with both loops opened
+xref    vdda 0 vref_src pd pd_b vr1b vr2 i0 ib vd1 vd2 vd3 reference
 xarray  a g3 d3 md ib_cmp 0                    nmos_array
 xmirror vdda pd pd_b g24 a d3                  pmos_mirror
 xota1   vdda 0 pd pd_b a i0 g3x ib i0 g3 x y   ota1
@@ -50,6 +56,7 @@ cw_a    a    0 5f
 cw_d3   d3   0 3f
 cw_g3   g3   0 3f
 cw_g24  g24  0 3f
+xcload  vdda vddd pd pd_b md ib_cmp vr1b vr2 vd1 vd2 vd3 i0 ib 0 ramp_loads
 
 * injection at OA1 output, driver g3x, load g3
 vinj1  g3  g3x  dc 0 ac {v1}
@@ -75,29 +82,11 @@ cz3    n3  0  {cz}
 * Reference loops
 * ---------------------------------------------------------------------------
 
-* next-block loads
-.subckt ref_loads i0 ib_core ib_d1 ib_d2 ib_d3 vr2 vr1b swg
-xr0a   i0 r0_1 0 sky130_fd_pr__res_high_po W=1.41 L=110 mult=1 m=1
-xr0b   r0_1 r0_2 0 sky130_fd_pr__res_high_po W=1.41 L=110 mult=1 m=1
-xr0c   r0_2 r0_3 0 sky130_fd_pr__res_high_po W=1.41 L=110 mult=1 m=1
-xr0d   r0_3 r0_4 0 sky130_fd_pr__res_high_po W=1.41 L=110 mult=1 m=1
-xr0e   r0_4 r0_5 0 sky130_fd_pr__res_high_po W=1.41 L=110 mult=1 m=1
-xr0f   r0_5 r0_6 0 sky130_fd_pr__res_high_po W=1.41 L=110 mult=1 m=1
-xr0g   r0_6 r0_7 0 sky130_fd_pr__res_high_po W=1.41 L=110 mult=1 m=1
-xr0h   r0_7 r0_bot 0 sky130_fd_pr__res_high_po W=1.41 L=110 mult=1 m=1
-va     r0_bot 0 0.8
-xdcore ib_core ib_core 0 0 sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xdd1   ib_d1 ib_d1 0 0 sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xdd2   ib_d2 ib_d2 0 0 sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xdd3   ib_d3 ib_d3 0 0 sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-xcmp   cmp_d vr2 cmp_d cmp_d sky130_fd_pr__pfet_01v8_lvt L=13 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
-vcmp   cmp_d 0 1.0
-xsw    cap swg vr1b vr1b sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-ccap   cap 0 14.7p
+* Each copy drives the core, closed, and the ramp loads.
+.subckt ref_loads vdda vddd pd pd_b i0 ib_core ib_d1 ib_d2 ib_d3 vr2 vr1b pre_b
+xcore  vdda 0 pd pd_b i0 ib_core md ib_cmp core
+xload  vdda vddd pd pd_b md ib_cmp vr1b vr2 ib_d1 ib_d2 ib_d3 i0 ib_core pre_b ramp_loads
 .ends ref_loads
-
-* reference supply, pd and pd_b shared with the core
-vref   vref_src 0 {vref}
 
 * V-to-I loop, broken at rvi
 rrefa  vref_src vref_a 1k
@@ -105,23 +94,23 @@ xrefa  vdda 0 vref_a pd pd_b a_vr1b a_vr2 a_i0 a_core a_d1 a_d2 a_d3 a_rd a_rs a
 +      reference_loops
 vza    a_rs a_rd dc 0 ac 0
 iza    0 a_rs dc 0 ac 0
-xlda   a_i0 a_core a_d1 a_d2 a_d3 a_vr2 a_vr1b vdda ref_loads
+xlda   vdda vddd pd pd_b a_i0 a_core a_d1 a_d2 a_d3 a_vr2 a_vr1b 0 ref_loads
 
-* buffer loop, switch open
+* buffer loop, precharge switches open
 rrefb  vref_src vref_b 1k
 xrefb  vdda 0 vref_b pd pd_b b_vr1b b_vr2 b_i0 b_core b_d1 b_d2 b_d3 b_rvi b_rvi b_fb
 +      reference_loops
 vzb    b_fb b_vr1b dc 0 ac 0
 izb    0 b_fb dc 0 ac 0
-xldb   b_i0 b_core b_d1 b_d2 b_d3 b_vr2 b_vr1b vdda ref_loads
+xldb   vdda vddd pd pd_b b_i0 b_core b_d1 b_d2 b_d3 b_vr2 b_vr1b 0 ref_loads
 
-* buffer loop, precharge switch closed on 14.7 pF
+* buffer loop, precharge switch closed on C_B
 rrefc  vref_src vref_c 1k
 xrefc  vdda 0 vref_c pd pd_b c_vr1b c_vr2 c_i0 c_core c_d1 c_d2 c_d3 c_rvi c_rvi c_fb
 +      reference_loops
 vzc    c_fb c_vr1b dc 0 ac 0
 izc    0 c_fb dc 0 ac 0
-xldc   c_i0 c_core c_d1 c_d2 c_d3 c_vr2 c_vr1b 0 ref_loads
+xldc   vdda vddd pd pd_b c_i0 c_core c_d1 c_d2 c_d3 c_vr2 c_vr1b vddd ref_loads
 
 .control
 set num_threads=1
