@@ -207,6 +207,20 @@ its fix. Figures come from schematic simulations at the corner named.
    edge, at the fall of cmp 30 to 100 ns later, and at the start of the
    precharge.
 
+4.5 Benches on the macro's own blocks
+   The start-up bench now runs the macro's blocks with I0 and the core's
+   supply metered. Both currents jump at each toggle (the core's supply
+   between 2.7 and 4.6 uA around 4.03 uA at tt), so each is averaged over
+   every period of CLK before the 1 % band is applied. The stability bench
+   loads the core with the real reference, ramp, comparator, delay cells and
+   wire loads, and each reference loop with the real core and the same
+   blocks. Its logic outputs are held (C_A selected) and MD's drain is held
+   at 0.7 V through 10 kOhm, because at DC the selected capacitor would
+   discharge to VSS. With these loads the margins at tt, ss_cold and ff_hot
+   are 62.4, 66.1 and 54.8 degrees for OA1, 93.4, 89.8 and 97.3 degrees for
+   OA2, and 59.4, 58.1 and 57.7 degrees for the least of the reference's
+   loops (signoff sim of the stab bench, the four core cells extracted).
+
 5 Mismatch
 ==========
 

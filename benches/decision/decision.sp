@@ -27,7 +27,7 @@ xdut    vdda vddd 0 vref en clk germu
 xload   clk 0 0 vdriver vdriver clk_b sky130_fd_sc_hd__inv_1
 
 .save v(clk) v(xdut.cmp) v(xdut.xsequencer.toggle) v(xdut.xsequencer.watchdog)
-.tran 10n 40u
+.tran 10n 100u
 
 .control
 set num_threads=1
