@@ -39,8 +39,7 @@ The table gives each failing case, its severity, the fix and the covering test.
      - serious
      - The ladder is opened at its VREF end by a pfet_01v8_lvt whose gate is
        at VSS while running, so every tap scales alike.
-     - Bench supply: 0.23 %/V (tt) and 0.44 %/V (ss_cold). At ff_hot the
-       1.62 V run gives no figure (open). Block bench ref_ladder gave VR/VREF =
+     - Bench supply: @@DR1. Block bench ref_ladder gave VR/VREF =
        0.1665 at 1.62 V and 1.98 V at tt, ss_cold and ff_hot (at most
        1.4 ppm/V of change).
    * - DR2
@@ -72,7 +71,11 @@ The table gives each failing case, its severity, the fix and the covering test.
      - Vr1 and Vr2 lowered to 19/24 and 10/24 of VREF, lvt devices where a
        PMOS passes a node below 1.3 V, lvt leakage paths stacked or reverse
        biased.
-     - Every bench at ss_cold and ff_hot. The crossings runs are to come.
+     - Every bench at ss_cold and ff_hot, and make crossings
+       (doc/crossings_record.txt): each block's shortest bench and the
+       oscillator at ss, -40 C, 1.62 V; ff, 125 C, 1.62 V; ss with low
+       passives; ff with high passives. The oscillator ran at 183.2, 112.8,
+       231.3 and 89.4 kHz there with no half-period fault.
    * - DR6
      - Every bias current is a copy of I0, so I0 = 0 is a stable state and
        nothing oscillates after EN.
@@ -89,8 +92,8 @@ The table gives each failing case, its severity, the fix and the covering test.
        0.45 mV in the window.
      - Block bench ref_precharge gave 0.004 to 0.28 mV at 1.75 us over five
        corners. Bench osc prints the error at each toggle, at most 0.03 mV at
-       tt, ss_cold and ff_hot. The trim at ss_cold gave 0.13 %. vr1b dips by
-       about 200 mV when a precharge starts, which is still to be studied.
+       tt, ss_cold and ff_hot. The dip of vr1b when a precharge starts is
+       case R3.2.
    * - DR8
      - A capacitor precharged just above Vr2 crosses within D, the
        precharge then fires on the selected capacitor and CLK stops.
@@ -120,9 +123,9 @@ The table gives each failing case, its severity, the fix and the covering test.
        the trim's nine runs in series.
      - moderate
      - The trim runs its temperatures as three parallel workers.
-     - CI prints the ngspice time of each bench and its wall time (47 minutes
-       for sign-off on 8 cores). One transient of 200 us takes about 12 CPU
-       minutes, not 90 s (open), so the trim sweep runs outside CI.
+     - CI prints the ngspice analysis time of each bench and its wall time:
+       @@DR11. The trim's 27 transients run in CI, three at a time for each
+       corner. Case R3.3 holds the cost of one transient.
    * - R2.1
      - A Miller capacitor from the drain of M4 to the M2/M4 gates is positive
        feedback in band, because raising the gates cuts M3's current twice as
@@ -136,7 +139,9 @@ The table gives each failing case, its severity, the fix and the covering test.
        phase is not near zero read as -180 degrees: 94, 91 and 99 degrees at
        tt, ss_cold and ff_hot. Block bench core_step settles with no ringing
        at five corners. The planted fault ota2_miller_cap (the capacitor
-       across the mirror) reads -53 degrees at tt and fails the row.
+       across the mirror) read -53 degrees at tt on the schematic. With OA2
+       drawn, the whole circuit simulates its layout, so the fault is now
+       caught by LVS in OA2's own configuration, not by the row (listed).
 
 3 Review of the first cut
 =========================
@@ -168,7 +173,8 @@ The table gives the cases found in the first cut, in the same form.
        started, forward biasing the junctions of the switches whose wells sit
        on vr1b.
      - moderate
-     - @@R32FIX
+     - The wells of the precharge and mux pfets moved from vr1b to VDDA, and
+       vr1b's output capacitor grew to 12.8 pF (design notes, section 3.8).
      - Rows osc_junction_bias, supply_junction_bias and trim_junction_bias,
        at most 100 mV over the measured periods: @@R32
    * - R3.3
@@ -201,7 +207,10 @@ The table gives the cases found in the first cut, in the same form.
      - The mismatch spread was 2.07 % over 18 samples against 2 %, with no
        block's share measured.
      - serious
-     - @@R36FIX
+     - Each block's share was measured over the same seeds (design notes,
+       section 5.1). Two attempts on the largest, the V-to-I offset, failed on
+       margin, start-up or headroom (sections 5.2 and 5.3), so no size
+       changed (open).
      - Row spread_mismatch over all 20 samples: @@R36
    * - R3.7
      - Co-simulated logic read unknown values between the bridge thresholds,
