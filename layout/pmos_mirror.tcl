@@ -97,25 +97,11 @@ foreach entry $rows {
     set stub_top       [expr {$y + $contact_y + 1.0}]
 
     # units and dummies
-    for {set column 0} {$column < 5} {incr column} {
-        set x [expr {$column * $pitch_x}]
-        if {$stack eq "" || $column == 0 || $column == 4} {
-            set name dummy_${row}_$column
-        } else {
-            set name $stack[string index "abc" [expr {$column - 1}]]
-        }
-        draw::device $name sky130_fd_pr__pfet_01v8_lvt $x $y {*}$unit
-    }
-
-    # dummies tied to the ring, gate, source and drain together
-    if {$stack eq ""} {
-        draw::rect m1 $ring_left $contact_bottom $ring_right [expr {$y + $gate_top}]
+    if {![draw::unit_row $row $stack sky130_fd_pr__pfet_01v8_lvt $y $unit $pitch_x $ring_left $ring_right \
+            $contact_bottom $contact_outer [expr {$y + $gate_top}]]} {
         incr row
         continue
     }
-    draw::rect m1 $ring_left $contact_bottom $contact_outer [expr {$y + $gate_top}]
-    set x [expr {4 * $pitch_x}]
-    draw::rect m1 [expr {$x - $contact_outer}] $contact_bottom $ring_right [expr {$y + $gate_top}]
 
     # series links and gate links
     for {set column 1} {$column < 3} {incr column} {

@@ -73,6 +73,31 @@ proc draw::device {name model x y args} {
 # ------------------------------------------------------------------------------
 
 # Via between two metals at x y, with square pads on both.
+# One row of a unit array: a stack's three units between two dummies, or five
+# dummies where the stack is "". The dummies at the ends are tied to the ring
+# on metal 1, gate, source and drain together, and a row of dummies is tied
+# across. Returns 1 for a row that holds a stack.
+proc draw::unit_row {row stack model y unit pitch_x ring_left ring_right
+        contact_bottom contact_outer gate_top} {
+    for {set column 0} {$column < 5} {incr column} {
+        set x [expr {$column * $pitch_x}]
+        if {$stack eq "" || $column == 0 || $column == 4} {
+            set name dummy_${row}_$column
+        } else {
+            set name $stack[string index "abc" [expr {$column - 1}]]
+        }
+        device $name $model $x $y {*}$unit
+    }
+    if {$stack eq ""} {
+        rect m1 $ring_left $contact_bottom $ring_right $gate_top
+        return 0
+    }
+    rect m1 $ring_left $contact_bottom $contact_outer $gate_top
+    set x [expr {4 * $pitch_x}]
+    rect m1 [expr {$x - $contact_outer}] $contact_bottom $ring_right $gate_top
+    return 1
+}
+
 proc draw::via {lower x y} {
     switch $lower {
         m1 {set cut via1; set upper m2; set size 0.26; set pad 0.44}
