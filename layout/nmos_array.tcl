@@ -55,14 +55,6 @@ set bus_x [dict create \
     md     [expr {$column_1 + 3.0}] \
     ib_cmp [expr {$column_1 + 6.0}]]
 set bus_width 0.5
-set bus_bottom [dict create]
-
-proc reach {net level} {
-    global bus_bottom
-    if {![dict exists $bus_bottom $net] || $level < [dict get $bus_bottom $net]} {
-        dict set bus_bottom $net $level
-    }
-}
 
 # ------------------------------------------------------------------------------
 # Guard ring
@@ -117,9 +109,9 @@ foreach entry $rows {
     draw::rect m1 [expr {$column_1 - $contact_outer}] $contact_bottom \
         [expr {$drain_x + 0.22}] $contact_top
     draw::via m1 $drain_x [expr {$y + $contact_y}]
-    reach $drain [expr {$y + $contact_y}]
+    draw::reach $drain [expr {$y + $contact_y}]
     draw::via m1 [dict get $bus_x $gate] [expr {$y + $gate_y}]
-    reach $gate [expr {$y + $gate_y}]
+    draw::reach $gate [expr {$y + $gate_y}]
     incr row
 }
 
@@ -129,7 +121,7 @@ foreach entry $rows {
 
 set bus_top [expr {$ring_top + 1.2}]
 dict for {net x} $bus_x {
-    draw::strap m2 $x [expr {[dict get $bus_bottom $net] - 0.22}] $x $bus_top $bus_width
+    draw::strap m2 $x [expr {[draw::bus_bottom $net] - 0.22}] $x $bus_top $bus_width
     draw::pin $net m2 [expr {$x - 0.25}] [expr {$bus_top - 0.5}] [expr {$x + 0.25}] $bus_top
 }
 draw::pin vss m1 [expr {$ring_left + 2.0}] [expr {$ring_bottom - 0.16}] \

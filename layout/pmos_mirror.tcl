@@ -53,14 +53,6 @@ set bus_x [dict create \
     pd    $header_x \
     pd_b  $pullup_x]
 set bus_width 0.5
-set bus_bottom [dict create]
-
-proc reach {net level} {
-    global bus_bottom
-    if {![dict exists $bus_bottom $net] || $level < [dict get $bus_bottom $net]} {
-        dict set bus_bottom $net $level
-    }
-}
 
 # ------------------------------------------------------------------------------
 # Well, guard ring and row taps
@@ -119,16 +111,16 @@ foreach entry $rows {
     draw::rect m1 [expr {$column_1 - $contact_outer}] $stub_bottom \
         [expr {$x + 0.22}] $stub_top
     draw::via m1 $x [expr {$y + $contact_y}]
-    reach vdd_m [expr {$y + $contact_y}]
+    draw::reach vdd_m [expr {$y + $contact_y}]
 
     set x [dict get $bus_x $drain]
     draw::rect m1 [expr {$x - 0.22}] $stub_bottom \
         [expr {$column_3 + $contact_outer}] $stub_top
     draw::via m1 $x [expr {$y + $contact_y}]
-    reach $drain [expr {$y + $contact_y}]
+    draw::reach $drain [expr {$y + $contact_y}]
 
     draw::via m1 [dict get $bus_x g24] [expr {$y + $gate_y}]
-    reach g24 [expr {$y + $gate_y}]
+    draw::reach g24 [expr {$y + $gate_y}]
     incr row
 }
 
@@ -170,9 +162,9 @@ draw::rect m1 [expr {$pullup_x + 0.33}] $link_bottom $ring_right $link_top
 
 # MH and MPU gates
 draw::via m1 $header_x [expr {$aux_y + 2.245}]
-reach pd [expr {$aux_y + 2.245}]
+draw::reach pd [expr {$aux_y + 2.245}]
 draw::via m1 $pullup_x [expr {$aux_y + 0.995}]
-reach pd_b [expr {$aux_y + 0.995}]
+draw::reach pd_b [expr {$aux_y + 0.995}]
 
 # ------------------------------------------------------------------------------
 # Buses and ports
@@ -185,7 +177,7 @@ dict for {net x} $bus_x {
     } else {
         set top $bus_top
     }
-    draw::strap m2 $x [expr {[dict get $bus_bottom $net] - 0.22}] $x $top $bus_width
+    draw::strap m2 $x [expr {[draw::bus_bottom $net] - 0.22}] $x $top $bus_width
     if {$net ne "vdd_m"} {
         draw::pin $net m2 [expr {$x - 0.25}] [expr {$bus_top - 0.5}] [expr {$x + 0.25}] $bus_top
     }

@@ -4,6 +4,7 @@
 
 namespace eval draw {
     variable cells [dict create]
+    variable bus_bottom [dict create]
 }
 
 # ------------------------------------------------------------------------------
@@ -96,6 +97,19 @@ proc draw::unit_row {row stack model y unit pitch_x ring_left ring_right
     set x [expr {4 * $pitch_x}]
     rect m1 [expr {$x - $contact_outer}] $contact_bottom $ring_right $gate_top
     return 1
+}
+
+# Lowest point that each vertical bus must reach, and its reading.
+proc draw::reach {net level} {
+    variable bus_bottom
+    if {![dict exists $bus_bottom $net] || $level < [dict get $bus_bottom $net]} {
+        dict set bus_bottom $net $level
+    }
+}
+
+proc draw::bus_bottom {net} {
+    variable bus_bottom
+    return [dict get $bus_bottom $net]
 }
 
 proc draw::via {lower x y} {
