@@ -222,8 +222,8 @@ The table gives the cases found in the first cut, in the same form.
        models with their level-sensitive reset under a 1 ps timescale, one
        transient for each ngspice process, and pd sent inverted so that the
        operating point is power-down.
-     - make decision at tt with first-order integration: the first decision
-       of both views fell within 0.6 ns, the start-up edges that followed
-       differed by up to 418 ns, and the kit-cell view flipped at 15.06 us,
-       before the oscillator settles, so the views were not compared in
-       steady state (open).
+     - make decision at tt with first-order integration over 100 us: both
+       views made the same 33 decisions with no unclocked edge. Their
+       settled half periods differ by 1.4 to 1.7 ns (about 0.05 %), against
+       the 1 ns asked, and the start-up moved the edges apart by up to 76 ns
+       (open).
