@@ -150,23 +150,27 @@ its fix. Figures come from schematic simulations at the corner named.
    (benches/decision/decision.sp, run by make decision and recorded in
    doc/decision_record.txt) shows the cause with every time point saved. With
    the logic as kit cells at transistor level, at ff, 125 C, 1.62 V and
-   trapezoidal integration, 3 of 39 select edges in 40 us came with no toggle
-   within 5 ns. At 10.1476 us CLK, cmp and the toggle net all fell from
-   1.62 V to about 0 V in one 4.4 ns step, and at 34.14 us CLK sat near
-   1.2 V for three 10 ns steps before falling with its clock low. A latch
-   whose nodes hold one or two femtofarads keeps its state in an implicit
-   step h only through C/h, so where the comparator regenerates within a
-   step both states of the latch solve the step's equations and Newton's
-   iteration can end in either. First-order integration made the flips rarer
-   (2 of 19 edges at tt in 40 us) but did not end them. The whole-circuit
-   benches now co-simulate the synthesised kit-cell netlist in Icarus through
-   d_cosim (spice/logic_cosim.spice), where a register changes only on its
-   clock. Every logic input passes through a kit buffer at transistor level
-   and a bridge with one threshold at VDDD/2 and 1 ps of delay, and every
-   output through a kit buffer at transistor level, so no unknown value and
-   no ideal element reaches the analog blocks. The co-simulated view gave 10
-   decisions, 10 toggles and no unclocked edge on the same bench. The kit-cell
-   netlist is still the one that the flow takes.
+   trapezoidal integration, 4 of 61 select edges in 100 us came with no
+   toggle within 5 ns. At 8.141 us CLK fell from 1.63 V to 0.07 V in one
+   2.6 ns step while cmp and the toggle net stayed at 1.62 V, so the
+   flip-flop changed state with its clock high and steady. A latch whose
+   nodes hold one or two femtofarads keeps its state in an implicit step h
+   only through C/h. Once h is long against C over the latch's gm (tens of
+   picoseconds, against the 2.6 ns step here), both states of the latch
+   solve the step's equations and Newton's iteration can end in either,
+   most often where other nodes move within the step (the comparator
+   deciding in the first cut, trapezoidal ringing of the logic nodes here).
+   First-order integration made the flips rarer but did
+   not end them (two in 40 us at tt in the first cut, none in 100 us at tt
+   in the record). The whole-circuit benches now co-simulate the synthesised
+   kit-cell netlist in Icarus through d_cosim (spice/logic_cosim.spice),
+   where a register changes only on its clock. Every logic input passes
+   through a kit buffer at transistor level and a bridge with one threshold
+   at VDDD/2 and 1 ps of delay, and every output through a kit buffer at
+   transistor level, so no unknown value and no ideal element reaches the
+   analog blocks. On the same bench the co-simulated view gave 36 select
+   edges, every one within 5 ns of a toggle. The kit-cell netlist is still
+   the one that the flow takes.
 
 4.2 Co-simulated outputs held at 0 through the operating point
    d_cosim holds every output at 0 during the DC operating point, so pd and
