@@ -259,5 +259,22 @@ its fix. Figures come from schematic simulations at the corner named.
    g0 to 0.15 V, I0 overshoots to about 2.8 uA and Mnb sits in triode for
    about 3.5 us, and degeneration adds its drop exactly there. Nothing was
    changed. A gentler start-up kick, which would free start-up time for a
-   larger pair and degeneration, is the next attempt.
+   larger pair and degeneration, was the next attempt.
+
+5.4 V-to-I offset, third attempt: a gentler start-up kick
+   The kick device (ref_startup) was narrowed to 0.5/1 with 51 kOhm in
+   series, and a diode-connected lvt copy of the I0 mirror (9/4), switched
+   in through a 2/0.5 pfet while the kick is on, stops g0 near its running
+   level, so I0 no longer overshoots. On the old OTA this alone took I0's
+   start-up from power-down to 5.4 to 7.0 us. With that start-up, three
+   15/15 pair units a side, nfet mirrors of 16/10 each over 51 kOhm and a
+   20/20 lvt gate capacitor on g0, the offset sigma fell to 0.97 mV over the
+   20 seeds (0.97 % of f), with I0's start-up at 7.9 to 8.8 us and the
+   reference's current unchanged (block benches of benches/mismatch, the
+   cells as schematics). The loop kept only 45.8 degrees at ss_cold and
+   45.5 degrees at ss, -40 C, 1.98 V, and the pair's headroom at ff, 125 C,
+   1.62 V fell from 0.066 to 0.056 V, below the plan's 0.1 V, which the old
+   design already missed there. The whole oscillator was not run with it,
+   so it was not landed. Its sizes are given here so that the next attempt
+   starts from them.
 

@@ -208,9 +208,11 @@ The table gives the cases found in the first cut, in the same form.
        block's share measured.
      - serious
      - Each block's share was measured over the same seeds (design notes,
-       section 5.1). Two attempts on the largest, the V-to-I offset, failed on
-       margin, start-up or headroom (sections 5.2 and 5.3), so no size
-       changed (open).
+       section 5.1). Three attempts on the largest, the V-to-I offset, are
+       recorded (sections 5.2 to 5.4). The first two failed on margin,
+       start-up or headroom, and the third reached 0.97 mV at the block level
+       with 45.8 degrees left and was not run in the whole circuit, so no
+       size changed (open).
      - Row spread_mismatch over all 20 samples: @@R36
    * - R3.7
      - Co-simulated logic read unknown values between the bridge thresholds,
