@@ -292,6 +292,7 @@ echo vtoi_pm_deg = $&vtoi_pm_deg
 echo buf_pm_deg = $&buf_pm_deg
 echo bufload_pm_deg = $&bufload_pm_deg
 echo ref_pm_deg = $&ref_pm_deg
+rusage all
 .endc
 
 .end

@@ -189,9 +189,9 @@ its fix. Figures come from schematic simulations at the corner named.
    With the logic as kit cells and first-order integration, one transient of
    200 us took about 12 CPU minutes at tt, and at ff, 125 C, 1.62 V the review
    counted 31,681 accepted and 18,636 rejected time points and 218,900
-   iterations for 170 us. Three changes were tried, each on the oscillator
-   bench at tt over 150 us (runs of signoff sim on a machine shared with
-   other runs, so the seconds are high by up to a third).
+   iterations for 170 us. Three attempts were made on the oscillator bench at
+   tt over 150 us with the cells as schematics (signoff sim on a machine
+   shared with other runs, so the seconds are high by up to a third).
 
    * Co-simulated logic with second-order Gear: 16,471 accepted and 6,921
      rejected points, 117,202 iterations, 152 s, that is 1.0 s per simulated
@@ -199,17 +199,20 @@ its fix. Figures come from schematic simulations at the corner named.
    * Trapezoidal integration with KLU: 11,436 accepted and 4,557 rejected
      points, 97,846 iterations, 127 s (0.85 s/us). The period agreed with the
      Gear run within 0.012 %.
-   * Neither a larger Newton limit (itl4 of 30 and 100), nor vntol = 10 uV
-     with abstol = 10 pA, nor a 1 us step limit, nor slower bridge edges
-     (1 ns) or a longer co-simulation delay (1 ns) changed the count of
-     iterations by more than 8 %.
+   * A larger Newton limit (itl4 of 30 and 100), trtol of 20 and 50,
+     vntol = 10 uV with abstol = 10 pA, and a 1 us step limit each changed
+     the iterations by less than 3 %, most by none, and on the decision
+     bench neither slower bridge edges (1 ns) nor a longer co-simulation
+     delay (1 ns) changed them by more than 8 %.
 
-   With the four core cells extracted the same run took 198 s (1.3 s/us),
-   because the layouts add 59 shorted dummy devices and about 370 wiring
-   capacitors. The target of 0.5 s/us is not met and stays open. Each decision
-   costs about 370 accepted time points, mostly within 3 ns of the comparator
-   edge, at the fall of cmp 30 to 100 ns later, and at the start of the
-   precharge.
+   Each decision costs about 370 accepted time points, mostly within 3 ns of
+   the comparator's edge (steps of 20 to 50 ps while its output stage
+   switches), at the fall of cmp 30 to 100 ns later, and at the start of the
+   precharge. The drawn core cells then doubled the cost of each iteration,
+   since the layouts add 55 shorted dummy devices and about 370 wiring
+   capacitors. Run alone, the bench at tt took 317 s for 180 us (1.8 s/us),
+   and in CI, eight runs at a time, 2.1 to 3.1 s/us. The target of 0.5 s/us
+   is not met and stays open.
 
 4.5 Benches on the macro's own blocks
    The start-up bench now runs the macro's blocks with I0 and the core's

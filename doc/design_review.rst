@@ -39,7 +39,8 @@ The table gives each failing case, its severity, the fix and the covering test.
      - serious
      - The ladder is opened at its VREF end by a pfet_01v8_lvt whose gate is
        at VSS while running, so every tap scales alike.
-     - Bench supply: @@DR1. Block bench ref_ladder gave VR/VREF =
+     - Bench supply in CI (commit 90bc7ca): 0.045 %/V (tt), 0.437 %/V
+       (ss_cold) and 0.362 %/V (ff_hot). Block bench ref_ladder gave VR/VREF =
        0.1665 at 1.62 V and 1.98 V at tt, ss_cold and ff_hot (at most
        1.4 ppm/V of change).
    * - DR2
@@ -124,7 +125,9 @@ The table gives each failing case, its severity, the fix and the covering test.
      - moderate
      - The trim runs its temperatures as three parallel workers.
      - CI prints the ngspice analysis time of each bench and its wall time:
-       @@DR11. The trim's 27 transients run in CI, three at a time for each
+       make check took 3382 s on 8 cores in the CI run of commit 90bc7ca,
+       with 10,526 s of analysis in osc, 13,165 s in trim and 4,275 s in
+       supply. The trim's 27 transients run in CI, three at a time for each
        corner. Case R3.3 holds the cost of one transient.
    * - R2.1
      - A Miller capacitor from the drain of M4 to the M2/M4 gates is positive
@@ -167,7 +170,10 @@ The table gives the cases found in the first cut, in the same form.
      - make decision (doc/decision_record.txt): with kit cells 3 of 39
        select edges had no toggle within 5 ns at ff, 125 C, 1.62 V, and none
        of 10 with the logic co-simulated. Rows osc_half_period_faults,
-       supply_half_period_faults and trim_half_period_faults @@R31
+       supply_half_period_faults and trim_half_period_faults gave 0 in all
+       56 whole-circuit runs of the CI run of commit 90bc7ca (osc at three
+       corners and 20 samples, supply at two supplies and three corners, trim
+       at nine temperatures and three corners).
    * - R3.2
      - vr1b fell about 200 mV below the timing nodes when a precharge
        started, forward biasing the junctions of the switches whose wells sit
@@ -176,7 +182,8 @@ The table gives the cases found in the first cut, in the same form.
      - The wells of the precharge and mux pfets moved from vr1b to VDDA, and
        vr1b's output capacitor grew to 12.8 pF (design notes, section 3.8).
      - Rows osc_junction_bias, supply_junction_bias and trim_junction_bias,
-       at most 100 mV over the measured periods: @@R32
+       at most 100 mV over the measured periods: every junction reverse
+       biased by 470.9 to 475.1 mV in the CI run of commit 90bc7ca.
    * - R3.3
      - A whole-circuit transient cost 3.8 s of analysis per simulated
        microsecond at ff, 125 C, 1.62 V, against 0.5.
@@ -185,7 +192,9 @@ The table gives the cases found in the first cut, in the same form.
        the slowest corner's wake-up and twelve periods (design notes,
        section 4.4).
      - CI prints the analysis time of each oscillator run per simulated
-       microsecond: @@R33. The target of 0.5 s/us is not met (open).
+       microsecond: 2.1 to 3.1 s/us with eight runs at a time in the CI run
+       of commit 90bc7ca, 1.8 s/us at tt run alone. The target of 0.5 s/us
+       is not met (open).
    * - R3.4
      - CI summed log lines that the decks never printed, so every bench read
        0 s.
@@ -213,7 +222,8 @@ The table gives the cases found in the first cut, in the same form.
        start-up or headroom, and the third reached 0.97 mV at the block level
        with 45.8 degrees left and was not run in the whole circuit, so no
        size changed (open).
-     - Row spread_mismatch over all 20 samples: @@R36
+     - Row spread_mismatch over all 20 samples: 2.11 % in the CI run of
+       commit 90bc7ca, against 2 % (open).
    * - R3.7
      - Co-simulated logic read unknown values between the bridge thresholds,
        put ideal thresholds after the comparator, ran in seconds and never saw

@@ -54,6 +54,7 @@ xcore  vdda_c 0 pd pd_b i0 ib md ib_cmp core
 .control
 set num_threads=1
 tran 20n 400u 0 0.25u
+rusage all
 
 * I1 read as the comparator bias copy; step of VR by 1 % at 150 us
 meas tran i_before avg i(vcmp) from=130u to=150u

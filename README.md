@@ -39,8 +39,54 @@ follows µn·Cox/C_MIM and holds no threshold voltage to first order.
 
 ## 2 Results
 
-The table below is spec/table.md of `signoff run signoff/germu.toml` in the CI
-run named under it. @@TABLE
+The table below is spec/table.md of `signoff run signoff/germu.toml` in a run
+of `.ci/run` on a clean clone of commit 90bc7ca with an empty HOME, made on
+2026-12-21. It ended SIGNOFF OPEN, with every failing row listed in
+`signoff/pending`, and each drawn core cell's own configuration ended SIGNOFF
+PASS (DRC, LVS, extraction and its row). The four drawn cells (nmos_array,
+pmos_mirror, ota1 and ota2) were simulated from their extracted layout in every
+bench, and every other block from its schematic, so signoff labels each
+figure "on the schematic". Every row ran at tt, ss_cold and ff_hot, and the
+spread over 20 fixed seeds at tt. Commits after it change documents and open
+items, add run statistics to two decks, and reorganise two layout scripts
+whose output is unchanged.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Frequency before trim at 27 C, 1.8 V, typical; signed off with the core extracted | at least 127.5, at most 172.5 | 146.5 | kHz | tt | 146.5 | 146.5 | met on the schematic |
+| Frequency before trim at every corner, within the trim range | at least 75, at most 300 | 112.69 | kHz | ff_hot | 112.69 | 183.19 | met on the schematic |
+| Mismatch spread before trim at 27 C over 20 fixed seeds, sigma/mean; 3 sigma within 6 % | at most 0.02 | 0.021095 |  | tt, sigma/mean of 20 samples | 0.021095 | 0.021095 | missed on the schematic |
+| Residual after two-point trim and batch polynomial, -40 to 125 C at seven temperatures, exact temperature | at most 1 | 0.0325 | % | ss_cold vdd=1.8 | 0.0054 | 0.0325 | met on the schematic |
+| Residual after trim, stretch target | at most 0.5 | 0.0325 | % | ss_cold vdd=1.8 | 0.0054 | 0.0325 | met on the schematic (stretch) |
+| Frequency change from 1.62 to 1.98 V; signed off with the core extracted | at most 2 | 0.4373 | %/V | ss_cold | 0.0447 | 0.4373 | met on the schematic |
+| Enable to the first period within 1 % of the settled period | at most 100 | 51.712 | us | ff_hot | 32.907 | 51.712 | met on the schematic |
+| Wake-up, stretch target | at most 30 | 51.712 | us | ff_hot | 32.907 | 51.712 | missed on the schematic (stretch) |
+| Supply current while running, VDDA, VDDD and VREF together | at most 60 | 23.443 | uA | tt | 23.443 | 23.443 | met on the schematic |
+| Power-down current of the analog blocks, VDDA and VREF together | at most 0.5 | 0.020479 | uA | ff_hot | 0.020479 | 0.020479 | met on the schematic |
+| Self-biased core from enable to within 1 % of its settled current | at most 50 | 25.338 | us | ff_hot | 21.472 | 25.338 | met on the schematic |
+| Phase margin of the loop that holds R0 at VR | at least 45 | 54.787 | deg | ff_hot | 54.787 | 66.129 | met on the schematic |
+| Phase margin of the low-voltage mirror servo, the core's own loop | at least 45 | 89.809 | deg | ss_cold | 89.809 | 97.284 | met on the schematic |
+| Least phase margin of the reference block's loops (V-to-I and Vr1 buffer) | at least 45 | 57.681 | deg | ff_hot | 57.681 | 59.416 | met on the schematic |
+| Real-number model against the transistors on frequency | at most 1 |  | % |  |  |  | not measured |
+| Failed checks in the sequencer's self-checking bench | at most 0 |  |  |  |  |  | not measured |
+| Outputs left unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed sequencer, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed sequencer, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Detailed-routing violations and unrouted nets of the sequencer | at most 0 |  |  |  |  |  | not measured |
+| Overshoot of I1 beyond 5 % after a 1 % step of I0, 1 if it rings | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Settling of I1 to 0.1 % after a 1 % step of I0 | at most 50 | 27.755 | us | ff_hot | 17.967 | 27.755 | met on the schematic |
+| Half periods of the ten measured periods more than 0.2 % from their capacitor's median, oscillator bench | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Half-period faults of the runs at 1.62 V and 1.98 V | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Half-period faults of the nine trim temperatures | at most 0 | 0 |  | tt vdd=1.8 | 0 | 0 | met on the schematic |
+| Largest forward bias of a junction on ca, cb, vc or vr1b over the measured periods | at most 100 | -473.82 | mV | ff_hot | -474.75 | -473.82 | met on the schematic |
+| Largest junction forward bias at 1.62 V and 1.98 V | at most 100 | -473.75 | mV | tt | -474.75 | -473.75 | met on the schematic |
+| Largest junction forward bias over the nine trim temperatures | at most 100 | -470.9 | mV | ff_hot vdd=1.8 | -475.06 | -470.9 | met on the schematic |
+
+The residual after trim was 0.0054 % at tt (where the batch polynomial was
+fitted, so no test of it), 0.0325 % at ss_cold and 0.0218 % at ff_hot, with
+B = -1.485, -1.480 and -1.489. The supply sensitivity was 0.045, 0.437 and
+0.362 %/V. No whole-circuit run had a half-period fault, and every junction
+on the timing nodes stayed reverse biased by at least 470 mV.
 
 ![One period at tt](doc/osc_period.png)
 
