@@ -160,9 +160,8 @@ its fix. Figures come from schematic simulations at the corner named.
    solve the step's equations and Newton's iteration can end in either,
    most often where other nodes move within the step (the comparator
    deciding in the first cut, trapezoidal ringing of the logic nodes here).
-   First-order integration made the flips rarer but did
-   not end them (two in 40 us at tt in the first cut, none in 100 us at tt
-   in the record). The whole-circuit benches now co-simulate the synthesised
+   First-order integration made the flips rarer but did not end them (two
+   in 40 us at tt in the first cut, none in 100 us at tt in the record). The whole-circuit benches now co-simulate the synthesised
    kit-cell netlist in Icarus through d_cosim (spice/logic_cosim.spice),
    where a register changes only on its clock. Every logic input passes
    through a kit buffer at transistor level and a bridge with one threshold
@@ -208,9 +207,11 @@ its fix. Figures come from schematic simulations at the corner named.
    Each decision costs about 370 accepted time points, mostly within 3 ns of
    the comparator's edge (steps of 20 to 50 ps while its output stage
    switches), at the fall of cmp 30 to 100 ns later, and at the start of the
-   precharge. The drawn core cells then doubled the cost of each iteration,
-   since the layouts add 55 shorted dummy devices and about 370 wiring
-   capacitors. Run alone, the bench at tt took 317 s for 180 us (1.8 s/us),
+   precharge. With the four core cells extracted an iteration took about
+   2.8 ms against 1.3 ms on the schematics, though the two were timed at
+   different loads of the machine. The layouts add 55 shorted dummy devices
+   and about 370 wiring capacitors, and which of them costs the time has not
+   been measured. Run alone, the bench at tt took 317 s for 180 us (1.8 s/us),
    and in CI, eight runs at a time, 2.1 to 3.1 s/us. The target of 0.5 s/us
    is not met and stays open.
 

@@ -123,20 +123,21 @@ make check
 
 CI runs `bash .ci/run`, which installs what is missing and calls `make check`.
 `make test` runs the Tcl tests alone and `make osc CORNER=ss_cold` runs the
-oscillator at another corner. Three targets run outside CI and record what
+oscillator at another corner. Four targets run outside CI and record what
 they printed, failures too: `make crossings` runs each block's shortest bench
 and the oscillator at the corner crossings (doc/crossings_record.txt), `make
 decision` runs the sequencer's decisions with the logic as kit cells and
-co-simulated (doc/decision_record.txt), and `make osc-dr8` starts the
-oscillator with C_A just above Vr2 (doc/dr8_record.txt). `make batch-poly`
-fits the trim's batch polynomial on the typical sweep.
+co-simulated (doc/decision_record.txt), `make mismatch` runs each block alone
+over the seeds of the spread (doc/mismatch_record.txt), and `make osc-dr8`
+starts the oscillator with C_A just above Vr2 (doc/dr8_record.txt). `make
+batch-poly` fits the trim's batch polynomial on the typical sweep.
 
 The whole-circuit benches run the sequencer's synthesised kit-cell netlist in
 Icarus through ngspice's d_cosim, with kit buffers at transistor level on every
 logic input and output (spice/logic_cosim.spice), because the kit flip-flop at
-transistor level changed state with its clock low in ngspice (Germu design
-notes, section 4.1). The four drawn core cells are simulated from their extracted
-layout in every bench, and the other blocks from their schematics.
+transistor level changed state with its clock steady in ngspice (Germu design
+notes, section 4.1). The four drawn core cells are simulated from their
+extracted layout in every bench, and the other blocks from their schematics.
 
 ## 4 Ports
 
