@@ -101,9 +101,10 @@ The table gives each failing case, its severity, the fix and the covering test.
      - serious
      - pre_a = sel and sel delayed, pre_b = not sel and not sel delayed, and a
        watchdog toggles while cmp stays high.
-     - make osc-dr8 starts the oscillator with C_A at Vr2 + 10 mV. At tt it
-       ran at 146.64 kHz with a wake-up of 39 us. The sequencer's Icarus bench
-       is to come.
+     - make osc-dr8 starts the oscillator with C_A at Vr2 + 10 mV. At tt,
+       with the logic co-simulated and the core extracted, it ran at
+       146.5 kHz with a wake-up of 44.2 us and no half-period fault. The
+       sequencer's Icarus bench is to come.
    * - DR9
      - The comparator delay is 60 to 120 ns, not 15 ns, and the lvt pair's
        mismatch coefficient is 10.89 mV um, so the offset budget was wrong.
