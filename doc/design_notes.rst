@@ -212,7 +212,7 @@ its fix. Figures come from schematic simulations at the corner named.
    different loads of the machine. The layouts add 55 shorted dummy devices
    and about 370 wiring capacitors, and which of them costs the time has not
    been measured. Run alone, the bench at tt took 317 s for 180 us (1.8 s/us),
-   and in CI, eight runs at a time, 2.1 to 3.1 s/us. The target of 0.5 s/us
+   and in CI, eight runs at a time, 1.6 to 3.1 s/us. The target of 0.5 s/us
    is not met and stays open.
 
 4.5 Benches on the macro's own blocks

@@ -193,8 +193,8 @@ The table gives the cases found in the first cut, in the same form.
        the slowest corner's wake-up and twelve periods (design notes,
        section 4.4).
      - CI prints the analysis time of each oscillator run per simulated
-       microsecond: 2.1 to 3.1 s/us with eight runs at a time in the CI run
-       of commit 90bc7ca, 1.8 s/us at tt run alone. The target of 0.5 s/us
+       microsecond: 1.6 to 3.1 s/us with eight runs at a time in the CI runs
+       of commits 90bc7ca and f340a10, 1.8 s/us at tt run alone. The target of 0.5 s/us
        is not met (open).
    * - R3.4
      - CI summed log lines that the decks never printed, so every bench read

@@ -47,9 +47,10 @@ PASS (DRC, LVS, extraction and its row). The four drawn cells (nmos_array,
 pmos_mirror, ota1 and ota2) were simulated from their extracted layout in every
 bench, and every other block from its schematic, so signoff labels each
 figure "on the schematic". Every row ran at tt, ss_cold and ff_hot, and the
-spread over 20 fixed seeds at tt. Commits after it change documents and open
-items, add run statistics to two decks, and reorganise two layout scripts
-whose output is unchanged.
+spread over 20 fixed seeds at tt. A second run of `.ci/run` on commit f340a10,
+which adds run statistics to two decks and reorganises two layout scripts
+whose output is unchanged, gave the same table and verdicts in 3236 s of
+`make check`. The commits after it change documents and open items only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
