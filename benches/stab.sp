@@ -46,7 +46,8 @@ rmid        mid md 10k
 * ---------------------------------------------------------------------------
 
 * reference closed, core cells as in core.spice with both loops opened
-xref    vdda 0 vref_src pd pd_b vr1b vr2 i0 ib vd1 vd2 vd3 reference
+rref    vref_src vref_core 1k
+xref    vdda 0 vref_core pd pd_b vr1b vr2 i0 ib vd1 vd2 vd3 reference
 xarray  a g3 d3 md ib_cmp 0                    nmos_array
 xmirror vdda pd pd_b g24 a d3                  pmos_mirror
 xota1   vdda 0 pd pd_b a i0 g3x ib i0 g3 x y   ota1
