@@ -17,7 +17,7 @@ CORNER     ?= tt
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS    := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all netlist seq layout test check osc osc-dr8 decision crossings mismatch signoff batch-poly plots clean
+.PHONY: all netlist seq layout test check osc osc-dr8 decision crossings mismatch model-records model-mismatch flow signoff batch-poly plots clean
 
 all: netlist seq layout
 
@@ -63,6 +63,14 @@ $(BUILD)/seq/germu_seq.vvp: rtl/germu_seq_cosim.v $(BUILD)/seq/germu_seq.spice
 	    $(KIT_VLOG)/primitives.v $(KIT_VLOG)/sky130_fd_sc_hd.v
 
 # ------------------------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow
+# ------------------------------------------------------------------------------
+
+# Outputs in build/flow. An empty SIGNOFF_DIR keeps them out of a sign-off folder.
+flow:
+	SIGNOFF_DIR= tclsh flow/flow_bench.tcl
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -94,6 +102,25 @@ signoff: all
 batch-poly: all
 	GERMU_FIT_POLY=$(CURDIR)/tcl/batch_poly.tcl signoff sim $(CONFIG) trim --corner tt --samples 0 \
 	    --out $(BUILD)/signoff/batch_poly
+
+# ------------------------------------------------------------------------------
+# Records of the real-number model, outside CI
+# ------------------------------------------------------------------------------
+
+# The model bench runs at each corner's process and temperature at 1.8 V, and
+# its parameters drive the model over -40 to 125 C in 5 C steps.
+model-records: all
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --at vdd=1.8 -j 3 \
+	    --out $(BUILD)/signoff/model_records
+	tclsh tcl/model_records.tcl corners $(BUILD)/signoff/model_records > doc/model_record.txt
+	@tail -12 doc/model_record.txt
+
+# The same over the seeds of the spread, without the whole-circuit transient.
+model-mismatch: all
+	GERMU_MODEL_ONLY=1 signoff sim $(CONFIG) model --corner tt --at vdd=1.8 --samples 20 -j 3 \
+	    --out $(BUILD)/signoff/model_mismatch
+	tclsh tcl/model_records.tcl mismatch $(BUILD)/signoff/model_mismatch > doc/model_mismatch_record.txt
+	@tail -3 doc/model_mismatch_record.txt
 
 # ------------------------------------------------------------------------------
 # Start from C_A just above Vr2, outside CI
@@ -188,8 +215,8 @@ mismatch: all
 # Datasheet plots, from the runs of make check
 # ------------------------------------------------------------------------------
 
-OSC_RUN  ?= $(BUILD)/signoff/germu/spec/osc/tt
-TRIM_RUN ?= $(BUILD)/signoff/germu/spec/trim/tt_vdd_1.8
+OSC_RUN   ?= $(BUILD)/signoff/germu/spec/osc/tt
+TRIM_RUNS ?= $(BUILD)/signoff/germu/spec/trim
 
 PYTHON_EXE ?= python3
 
@@ -197,7 +224,8 @@ PYTHON_EXE ?= python3
 plots: layout
 	command -v gnuplot >/dev/null || { apt-get update -q && apt-get install -y -q gnuplot-nox; }
 	gnuplot -e "run='$(OSC_RUN)'; start=120; out='doc/osc_period.png'" doc/plots/osc_period.gp
-	gnuplot -e "sweep='$(TRIM_RUN)/trim_sweep.txt'; out='doc/trim_tt.png'" doc/plots/trim_sweep.gp
+	gnuplot -e "run='$(OSC_RUN)'; out='doc/wake.png'" doc/plots/wake.gp
+	gnuplot -e "runs='$(TRIM_RUNS)'; out='doc/trim_corners.png'" doc/plots/trim_corners.gp
 	$(PYTHON_EXE) doc/plots/core_layout.py $(BUILD)/layout doc/core_layout.png
 
 clean:

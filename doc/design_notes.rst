@@ -282,3 +282,31 @@ its fix. Figures come from schematic simulations at the corner named.
    so it was not landed. Its sizes are given here so that the next attempt
    starts from them.
 
+
+6 Model and sequencer
+=====================
+
+6.1 Ramp current alternating in the model's bias run
+   With the ramp node held by a source, the trapezoidal rule made the
+   source's current alternate between 1.98 and 2.09 uA from step to step at
+   tt, and MD's current never settled within 1 % for the start-up figure. The
+   bias run of the model bench now uses Gear integration. Its currents moved
+   by less than 0.05 % against the mean of the alternating ones.
+
+6.2 Model 0.85 % fast at tt
+   The first ramp run moved the select to A about 0.4 of a half period after
+   B's decision, so B had fallen to about 0.33 V and the comparator's input
+   pair was fully on. A then shared 2.47 % of the step with the comparator's
+   input, against 2.06 % in the whole circuit, and the model ran 0.85 % fast.
+   The bench now runs the ramp twice and moves the select 2 ns after B's
+   decision in the second run. The model then agreed within 0.15, 0.17 and
+   0.26 % at tt, ss_cold and ff_hot (model bench, schematic with the four
+   core cells extracted).
+
+6.3 Sequencer outputs unknown with EN low from power-up
+   The register sel_q is reset by the falling edge of EN, so with EN held low
+   from time zero the RTL kept sel, clk and pre_a unknown in 12 of 16 input
+   cases of the reset test (128 wrong outputs). The kit-cell netlist passed,
+   because its flip-flop model resets on the level. The select is now gated
+   by EN, which holds every output at its power-down value in both views
+   (0 wrong outputs in 576 cases each), at the cost of one and2 cell.

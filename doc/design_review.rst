@@ -104,7 +104,9 @@ The table gives each failing case, its severity, the fix and the covering test.
      - make osc-dr8 starts the oscillator with C_A at Vr2 + 10 mV. At tt,
        with the logic co-simulated and the core extracted, it ran at
        146.5 kHz with a wake-up of 44.2 us and no half-period fault. The
-       sequencer's Icarus bench is to come.
+       sequencer's Icarus testbench (bench seq) injects a second comparator
+       edge 20 to 140 ns after a toggle at three ramp currents, and the
+       oscillator ran on in every case (0 failed checks of 11,114).
    * - DR9
      - The comparator delay is 60 to 120 ns, not 15 ns, and the lvt pair's
        mismatch coefficient is 10.89 mV um, so the offset budget was wrong.
@@ -118,8 +120,10 @@ The table gives each failing case, its severity, the fix and the covering test.
        newly selected capacitor) is missing from the frequency equation.
      - moderate
      - The step enters the model as a fixed part of the ramp swing.
-     - Block bench ramp_cycle gave 6.6 to 8.6 mV. The model bench is to
-       come.
+     - Block bench ramp_cycle gave 6.6 to 8.6 mV. The model bench measures
+       the step as a share of the step between the two capacitors (1.70 to
+       2.08 % over the corners) and the model agrees with the whole circuit
+       within 0.15 to 0.26 %.
    * - DR11
      - CI time omits the 12 s model load of each run, the fault reruns and
        the trim's nine runs in series.

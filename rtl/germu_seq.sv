@@ -32,18 +32,20 @@ module germu_seq (
             sel_q <= ~sel_q;
     end
 
-    assign sel = sel_q;
+    // EN gates the select, so that power-down holds every output even before
+    // the register has seen a reset edge (EN low from power-up).
+    assign sel = en & sel_q;
 
     // precharge
     // A capacitor is precharged only while it has been unselected for D, so
     // the selected one is never precharged.
     assign unsel_start = en & ~sel_q;
-    assign pre_a       = sel_q & sel_late;
+    assign pre_a       = sel & sel_late;
     assign pre_b       = en & ~sel_q & unsel_late;
 
     // power-down and output
     assign pd   = ~en;
     assign pd_b = en;
-    assign clk  = sel_q;
+    assign clk  = sel;
 
 endmodule

@@ -95,14 +95,24 @@ proc runs::stop_time {temp} {
 # Each case is {tag temperature supply}. Up to `workers` ngspice processes
 # run at once, one thread each.
 proc runs::run_all {cases workers} {
-    set queue $cases
+    set jobs {}
+    foreach case $cases {
+        lassign $case tag temp vdd
+        lappend jobs [list $tag [write_deck $tag $temp $vdd [stop_time $temp]] $temp]
+    }
+    run_decks $jobs $workers
+}
+
+# Each job is {tag deck temperature}, and writes TAG.log in the run folder.
+# A job's temperature is checked in its log.
+proc runs::run_decks {jobs workers} {
+    set queue $jobs
     set ::runs::running 0
     set ::runs::failures {}
     while {[llength $queue] > 0 || $::runs::running > 0} {
         while {$::runs::running < $workers && [llength $queue] > 0} {
-            lassign [lindex $queue 0] tag temp vdd
+            lassign [lindex $queue 0] tag deck
             set queue [lrange $queue 1 end]
-            set deck [write_deck $tag $temp $vdd [stop_time $temp]]
             set log [file join $::env(SIGNOFF_DIR) $tag.log]
             set pipe [open |[list ngspice -b -o $log $deck 2>@1] r]
             fconfigure $pipe -blocking 0
@@ -114,8 +124,9 @@ proc runs::run_all {cases workers} {
     if {[llength $::runs::failures] > 0} {
         error "ngspice failed in [join $::runs::failures {, }]"
     }
-    foreach case $cases {
-        check_log {*}$case
+    foreach job $jobs {
+        lassign $job tag deck temp
+        check_log $tag $temp
     }
 }
 
@@ -132,7 +143,7 @@ proc runs::finish {pipe tag} {
 }
 
 # A run counts only where its log holds no error and shows its temperature.
-proc runs::check_log {tag temp vdd} {
+proc runs::check_log {tag temp} {
     set log [file join $::env(SIGNOFF_DIR) $tag.log]
     set channel [open $log r]
     set text [read $channel]

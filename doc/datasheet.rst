@@ -1,0 +1,325 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst  Germu oscillator macro, datasheet
+.. ----------------------------------------------------------------------------
+
+==========================================================
+Germu: 150 kHz mobility-referenced oscillator, SKY130
+==========================================================
+
+1 Description
+=============
+
+Germu is a relaxation oscillator whose frequency follows the electron
+mobility of an nfet_01v8 pair. It is the crystal-free timebase of an
+industrial wireless sensor node. Firmware reads the node's temperature sensor
+and cancels the law f = A·T^B, with A and B set per part by a two-point trim at
+-27 C and 105 C and one batch polynomial fitted at typical, to within ±1 % from
+-40 C to 125 C at 1.8 V.
+
+The core forces the gates of M1 and M3 apart by VR while a low-voltage mirror
+makes M3 carry the current of M1, so in strong inversion
+
+    I1 = (µn·Cox/2)·(W1/L1)·VR² / (1 − √(n/m))²,    n = 1, m = 4
+
+The output device MD sinks 4·I1 from one of two MIM capacitors at a time. Each
+ramp runs from Vr1 to Vr2, and a comparator biased from a copy of I1 ends it,
+so
+
+    f = 1 / (2·(C·ΔV'/(4·I1) + t_d)),    ΔV' = Vr1 − Vr2 − δ
+
+where δ is the charge that the new capacitor shares with the comparator's
+input at each toggle. VR, Vr1 and Vr2 are taps of one ladder on VREF, so f
+follows µn·Cox/C_MIM·VREF and holds no threshold voltage to first order.
+
+The figures of this datasheet come from transistor-level ngspice runs of
+`signoff run signoff/germu.toml` in CI, in which the four drawn core cells
+(nmos_array, pmos_mirror, ota1, ota2) are simulated from their extracted
+layout and every other block from its schematic, unless a figure is marked as
+coming from the real-number model.
+
+2 Ports
+=======
+
+The macro germu (spice/germu.spice) has the ports below.
+
+========  =========  ================  ====================================
+Port      Direction  Level             Function
+========  =========  ================  ====================================
+VDDA      supply     1.62 to 1.98 V    analog blocks
+VDDD      supply     same as VDDA      sequencer and switch drivers
+VSS       ground     0 V               common ground and substrate
+VREF      input      1.2 V             ladder reference from the node
+EN        input      VDDD logic        high runs, low is deep shutdown
+CLK       output     VDDD logic        oscillator output, capacitor select
+========  =========  ================  ====================================
+
+3 Operating conditions
+======================
+
+The macro is specified over the conditions below. The three sign-off corners
+are tt (27 C, 1.8 V), ss_cold (slow process, -40 C, 1.62 V, high resistors and
+capacitors) and ff_hot (fast process, 125 C, 1.98 V, low resistors and
+capacitors).
+
+=====================  ==================  ========================================
+Condition              Range               Note
+=====================  ==================  ========================================
+Supply VDDA, VDDD      1.62 to 1.98 V      both at the same level
+Reference VREF         1.2 V               through up to 1 kOhm of source impedance
+Junction temperature   -40 to 125 C        die temperature known to the firmware
+Process                ss, tt, ff          with the kit's resistor and MIM corners
+CLK load               one kit cell input  sky130_fd_sc_hd__inv_1
+=====================  ==================  ========================================
+
+4 Characteristics
+=================
+
+4.1 Specification rows
+----------------------
+
+The table gives each row of the specification with its worst figure over the
+corners that the row names. "Extracted core" means the whole circuit with the
+four drawn core cells extracted and every other block as schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 16 12 28
+
+   * - Parameter
+     - Limit
+     - Figure
+     - Corner
+     - Source
+   * - Frequency before trim, 27 C, 1.8 V, typical
+     - 127.5 to 172.5 kHz
+     - 146.50 kHz
+     - tt
+     - extracted core, osc bench
+   * - Frequency before trim, every corner
+     - 75 to 300 kHz
+     - 112.69 to 183.19 kHz
+     - ff_hot, ss_cold
+     - extracted core, osc bench
+   * - Spread from mismatch, σ/mean, 20 seeds
+     - at most 2 %
+     - 2.11 % (missed)
+     - tt
+     - extracted core, osc bench
+   * - Residual after trim, -40 to 125 C, 1.8 V
+     - within ±1 %
+     - 0.0054, 0.0325, 0.0218 %
+     - tt, ss_cold, ff_hot
+     - extracted core, trim bench
+   * - Supply sensitivity, 1.62 to 1.98 V
+     - at most 2 %/V
+     - 0.045, 0.437, 0.362 %/V
+     - tt, ss_cold, ff_hot
+     - extracted core, supply bench
+   * - Enable to a period within 1 % of settled
+     - at most 100 µs
+     - 44.2, 32.9, 51.7 µs
+     - tt, ss_cold, ff_hot
+     - extracted core, osc bench
+   * - Supply current, running
+     - at most 60 µA
+     - 23.44 µA
+     - tt
+     - extracted core, osc bench
+   * - Power-down current, analog blocks
+     - at most 0.5 µA
+     - 0.0205 µA
+     - ff_hot
+     - extracted core, pd bench
+   * - Model agreement on frequency
+     - within 1 %
+     - 0.145, 0.171, 0.264 %
+     - tt, ss_cold, ff_hot
+     - model against extracted core, model bench
+
+4.2 Stability and start-up
+--------------------------
+
+Each feedback loop is shown stable with its real load by an AC injection
+(stab bench), and the self-biased core is shown to start from power-down.
+
+==========================================  ==========  =========================  ===========
+Parameter                                   Limit       tt, ss_cold, ff_hot        Unit
+==========================================  ==========  =========================  ===========
+Phase margin, OA1 loop (R0 at VR)           at least 45 62.4, 66.1, 54.8           deg
+Phase margin, OA2 loop (core's own)         at least 45 93.4, 89.8, 97.3           deg
+Phase margin, reference loops (least)       at least 45 59.4, 58.1, 57.7           deg
+Core start-up from EN to 1 % of its current at most 50  23.6, 21.5, 25.3           µs
+==========================================  ==========  =========================  ===========
+
+4.3 Other figures
+-----------------
+
+The benches also print figures that no row holds, so that the plan's budgets
+are measured.
+
+===================================  =========================  ======  ==========
+Figure                               tt, ss_cold, ff_hot        Unit    Bench
+===================================  =========================  ======  ==========
+Comparator delay t_d                 158, 124, 209              ns      osc
+t_d share of a half period           4.6, 4.5, 4.7              %       model
+Charge shared at a toggle, δ/ΔV      1.90, 1.70, 2.08           %       model
+Ramp capacitance per capacitor       14.97, 16.78, 13.26        pF      model
+Half-period faults in ten periods    0, 0, 0                    count   osc
+Largest junction forward bias        -473 to -475               mV      osc
+===================================  =========================  ======  ==========
+
+5 Operation
+===========
+
+While EN is low every block is off, the ladder is open and the sequencer holds
+sel, pre_a and pre_b low. When EN rises, the reference and the core start
+within about 25 µs. A rising comparator output toggles sel, so MD moves to the
+other capacitor at once. A capacitor is precharged from the buffered Vr1 only
+while it has been unselected for D (about 150 ns), so the selected one is
+never precharged. A watchdog toggles sel again once every Tw (about 1 µs)
+while the comparator stays high, so the loop starts from any state. CLK is sel
+and has a duty cycle of 50 % within the two capacitors' match.
+
+The figure below shows one period at tt.
+
+.. image:: osc_period.png
+
+The next figure shows the start from enable at tt.
+
+.. image:: wake.png
+
+6 Trim
+======
+
+Firmware measures the frequency at -27 C and 105 C, with the die temperature
+known, and solves f = A·T^B (T in kelvin) for A and B. The estimate at any
+temperature is then A·T^B·Q(T), where Q is the batch polynomial in
+tcl/batch_poly.tcl, fitted once on the typical sweep
+(Q(x) = c0 + c1·x + ... + c4·x⁴, x = (T − 27 C)/100 C). The trim command of CI
+simulates the whole circuit at both trim points and at seven temperatures from
+-40 C to 125 C, at each corner.
+
+The figure below gives the frequency before trim and the residual after trim
+at the three corners, from the trim runs of CI.
+
+.. image:: trim_corners.png
+
+7 Accuracy
+==========
+
+7.1 Error budget
+----------------
+
+Each part is trimmed alone, so every error that is a fixed ratio of f drops
+out, and only what changes with temperature, supply or time remains. The
+table gives each source with the run or calculation behind it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 18 58
+
+   * - Source
+     - After trim
+     - Run or calculation
+   * - Mirror mismatch
+     - to come
+     - Before trim it is the largest share of the spread: 2.26 % of f from
+       the reference (V-to-I offset 2.0 %) and 0.92 % from the core
+       (make mismatch, doc/mismatch_record.txt). After trim only its drift
+       with temperature remains.
+   * - Comparator offset drift and delay
+     - to come
+     - The comparator's offset is 0.48 % of f before trim. t_d is 4.5 to
+       4.7 % of the half period over the corners (model bench), and its
+       change with temperature at one corner is part of the trim residual.
+   * - Capacitor ratio
+     - 0.00 %
+     - C_A and C_B match within 0.0075 % (σ, make mismatch), and a period is
+       one ramp of each, so their ratio does not enter f. The kit's MIM
+       model has no temperature coefficient.
+   * - Supply
+     - 0.08 %
+     - 0.437 %/V at worst (supply bench, ss_cold) over a ±5 % supply of
+       ±0.09 V.
+   * - Fit residual
+     - 0.033 %
+     - Largest trim residual of CI over the three corners (trim bench,
+       ss_cold).
+
+7.2 Node-level accuracy
+-----------------------
+
+The firmware applies the law at the temperature that the node's sensor
+reports, so a sensor error adds its own share. The specification gives the
+frequency's slope as 0.5 to 0.65 % per degree. The law's own slope is |B|/T,
+which is 0.64 %/C at -40 C and 0.37 %/C at 125 C for B = -1.49.
+
+to come
+
+8 Real-number model
+===================
+
+rtl/germu_model.sv models the macro in SystemVerilog with real numbers. It
+takes EN, the temperature and the supply, and gives CLK with the modelled
+period and wake-up. Its sequencer is the synthesisable germu_seq. Each ramp
+discharges one capacitor C from V1 by a current that follows the capacitor's
+voltage, I(v) = I_BOTTOM + g·(v − V2), and the comparator rises T_D after the
+crossing of V2. The current follows temperature as a power law with curvature
+in T/T0, T_D scales as 1/I because the comparator is biased from a copy of
+I1, and the supply moves the ramp rate by SUPPLY_COEF per volt.
+
+The model bench (tcl/model_bench.tcl) finds the parameters at each corner
+from block runs of the transistors at that corner, runs the model, and runs one
+whole-circuit transient for comparison.
+
+==================  ===========================================================
+Parameter           Block run
+==================  ===========================================================
+V1, V2, their TC    reference and core with the ramp node held (bias run)
+I_TOP, I_BOTTOM     MD's current with its drain at Vr1 and at Vr2 (bias run)
+I_EXP, I_CURV       the bias run at -40, 27 and 125 C
+SUPPLY_COEF         the bias run at the other end of the supply range
+C_RAMP, SHARE       ramp and comparator with the bias run's currents (ramp run)
+T_D, T_RECOVER      the comparator's delay on that ramp (ramp run)
+T_START             MD's current from EN to within 1 % (bias run)
+==================  ===========================================================
+
+The table below gives the model against the transistors at each corner.
+
+=========  ==================  ==============  ===========  ==============
+Corner     Transistors (kHz)   Model (kHz)     Error (%)    Model wake (µs)
+=========  ==================  ==============  ===========  ==============
+tt         146.50              146.72          0.145        50.5
+ss_cold    183.19              183.50          0.171        35.4
+ff_hot     112.69              112.98          0.264        61.4
+=========  ==================  ==============  ===========  ==============
+
+9 Sequencer
+===========
+
+The sequencer (rtl/germu_seq.sv) is mapped by Yosys to sky130_fd_sc_hd cells.
+Its self-checking testbench runs it around the model's ramp and comparator and
+checks, at every toggle, one toggle for each decision, that the selected
+capacitor is never precharged, that a precharge starts only after D and lasts
+to the next toggle, that a second comparator edge 20 to 140 ns after a toggle
+leaves the oscillator running, that the watchdog restarts a stuck comparator
+within Tw, and that EN low returns every output to its power-down value.
+
+==================================  ========  =====================
+Figure                              Limit     Result
+==================================  ========  =====================
+Failed checks of the testbench      0         0 of 11,114
+Unknown outputs after reset         0         0 (RTL and kit cells)
+Worst setup slack, routed           ≥ 0 ns    to come
+Worst hold slack, routed            ≥ 0 ns    to come
+Routing violations                  0         to come
+==================================  ========  =====================
+
+10 Layout
+=========
+
+The M1/M3/MD array, the M2/M4 mirror, OA1 and OA2 are drawn common-centroid
+by Magic Tcl scripts (layout/) and are extracted in every whole-circuit bench.
+Each has its own configuration of kind analog with DRC, LVS and one row.
+
+.. image:: core_layout.png
