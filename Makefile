@@ -108,16 +108,20 @@ batch-poly: all
 # ------------------------------------------------------------------------------
 
 # The model bench runs at each corner's process and temperature at 1.8 V, and
-# its parameters drive the model over -40 to 125 C in 5 C steps.
+# its parameters drive the model over -40 to 125 C in 5 C steps, beside the
+# transistors of the trim runs in TRIM_RUNS (those of make check by default).
+# The run's exit status is ignored because --corner holds the typical-only row
+# model_freq_typ at every corner, and the records script fails on any missing
+# parameter file.
 model-records: all
-	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --at vdd=1.8 -j 3 \
+	-signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --at vdd=1.8 -j 3 \
 	    --out $(BUILD)/signoff/model_records
-	tclsh tcl/model_records.tcl corners $(BUILD)/signoff/model_records > doc/model_record.txt
+	tclsh tcl/model_records.tcl corners $(BUILD)/signoff/model_records $(TRIM_RUNS) > doc/model_record.txt
 	@tail -12 doc/model_record.txt
 
 # The same over the seeds of the spread, without the whole-circuit transient.
 model-mismatch: all
-	GERMU_MODEL_ONLY=1 signoff sim $(CONFIG) model --corner tt --at vdd=1.8 --samples 20 -j 3 \
+	-GERMU_MODEL_ONLY=1 signoff sim $(CONFIG) model --corner tt --at vdd=1.8 --samples 20 -j 2 \
 	    --out $(BUILD)/signoff/model_mismatch
 	tclsh tcl/model_records.tcl mismatch $(BUILD)/signoff/model_mismatch > doc/model_mismatch_record.txt
 	@tail -3 doc/model_mismatch_record.txt

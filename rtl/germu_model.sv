@@ -53,9 +53,9 @@ endmodule
 // with dV' = V1 - V2 - delta and delta = SHARE (V1 - v_old), the charge that
 // the new capacitor shares with the comparator input at each toggle.
 //
-// Temperature moves the current as a power law with curvature in T/T0, the
-// comparator's bias is a copy of I1 (T_D scales as 1/I), and the supply moves
-// the current less the tap difference by SUPPLY_COEF per volt.
+// Temperature moves the current and the comparator's delay as power laws with
+// curvature in x = ln(T/T0), the shared charge and the taps linearly, and the
+// supply moves the current less the tap difference by SUPPLY_COEF per volt.
 module germu_analog_model #(
     parameter real T_CORNER    = 27.0,      // temperature of the parameters, C
     parameter real VDD_CORNER  = 1.8,       // supply of the parameters, V
@@ -65,12 +65,16 @@ module germu_analog_model #(
     parameter real V2_TC       = 0.0,       // V/K
     parameter real I_TOP       = 2.0e-6,    // ramp current at V1, A
     parameter real I_BOTTOM    = 2.0e-6,    // ramp current at V2, A
-    parameter real I_EXP       = -1.2,      // d ln I / d ln T
+    parameter real I_EXP       = -1.5,      // d ln I / d ln T
     parameter real I_CURV      = 0.0,       // second-order term in ln T
+    parameter real I_CUBE      = 0.0,       // third-order term in ln T
     parameter real SUPPLY_COEF = 0.0,       // 1/V
     parameter real C_RAMP      = 14.7e-12,  // F
     parameter real SHARE       = 0.01,      // charge shared at a toggle
+    parameter real SHARE_TC    = 0.0,       // 1/K
     parameter real T_D         = 100e-9,    // comparator delay, s
+    parameter real TD_EXP      = 1.5,       // d ln T_D / d ln T
+    parameter real TD_CURV     = 0.0,       // second-order term in ln T
     parameter real T_RECOVER   = 50e-9,     // comparator fall after a toggle, s
     parameter real T_START     = 20e-6      // reference and core start-up, s
 ) (
@@ -94,10 +98,25 @@ module germu_analog_model #(
     initial cmp = 1'b0;
 
     // corner laws
+    function automatic real log_temp();
+        return $ln((temp_c + 273.15) / (T_CORNER + 273.15));
+    endfunction
+
     function automatic real current_scale();
         real x;
-        x = $ln((temp_c + 273.15) / (T_CORNER + 273.15));
-        return $exp(I_EXP * x + I_CURV * x * x) * (1.0 + SUPPLY_COEF * (vdd - VDD_CORNER));
+        x = log_temp();
+        return $exp(I_EXP * x + I_CURV * x * x + I_CUBE * x * x * x)
+             * (1.0 + SUPPLY_COEF * (vdd - VDD_CORNER));
+    endfunction
+
+    function automatic real delay_now();
+        real x;
+        x = log_temp();
+        return T_D * $exp(TD_EXP * x + TD_CURV * x * x);
+    endfunction
+
+    function automatic real share_now();
+        return SHARE * (1.0 + SHARE_TC * (temp_c - T_CORNER));
     endfunction
 
     function automatic real v1_now();
@@ -174,7 +193,7 @@ module germu_analog_model #(
     always @(below) begin
         output_epoch++;
         fork
-            drive(below, below ? T_D / current_scale() : T_RECOVER, output_epoch);
+            drive(below, below ? delay_now() : T_RECOVER, output_epoch);
         join_none
     end
 
@@ -210,8 +229,8 @@ module germu_analog_model #(
     always @(sel) begin
         advance();
         if (running) begin
-            if (sel) v_b = v_b - SHARE * (v_b - v_a);
-            else     v_a = v_a - SHARE * (v_a - v_b);
+            if (sel) v_b = v_b - share_now() * (v_b - v_a);
+            else     v_a = v_a - share_now() * (v_a - v_b);
         end
         evaluate();
     end
@@ -235,12 +254,16 @@ module germu_model #(
     parameter real V2_TC       = 0.0,
     parameter real I_TOP       = 2.0e-6,
     parameter real I_BOTTOM    = 2.0e-6,
-    parameter real I_EXP       = -1.2,
+    parameter real I_EXP       = -1.5,
     parameter real I_CURV      = 0.0,
+    parameter real I_CUBE      = 0.0,
     parameter real SUPPLY_COEF = 0.0,
     parameter real C_RAMP      = 14.7e-12,
     parameter real SHARE       = 0.01,
+    parameter real SHARE_TC    = 0.0,
     parameter real T_D         = 100e-9,
+    parameter real TD_EXP      = 1.5,
+    parameter real TD_CURV     = 0.0,
     parameter real T_RECOVER   = 50e-9,
     parameter real T_START     = 20e-6,
     parameter real D           = 150e-9,    // precharge delay, s
@@ -258,8 +281,9 @@ module germu_model #(
     germu_analog_model #(
         .T_CORNER(T_CORNER), .VDD_CORNER(VDD_CORNER), .V1(V1), .V2(V2),
         .V1_TC(V1_TC), .V2_TC(V2_TC), .I_TOP(I_TOP), .I_BOTTOM(I_BOTTOM),
-        .I_EXP(I_EXP), .I_CURV(I_CURV), .SUPPLY_COEF(SUPPLY_COEF),
-        .C_RAMP(C_RAMP), .SHARE(SHARE), .T_D(T_D), .T_RECOVER(T_RECOVER),
+        .I_EXP(I_EXP), .I_CURV(I_CURV), .I_CUBE(I_CUBE), .SUPPLY_COEF(SUPPLY_COEF),
+        .C_RAMP(C_RAMP), .SHARE(SHARE), .SHARE_TC(SHARE_TC), .T_D(T_D),
+        .TD_EXP(TD_EXP), .TD_CURV(TD_CURV), .T_RECOVER(T_RECOVER),
         .T_START(T_START)
     ) analog (
         .en(en), .sel(sel), .pre_a(pre_a), .pre_b(pre_b),

@@ -189,45 +189,95 @@ proc model::decision_time {folder prefix threshold after} {
 # Laws
 # ==============================================================================
 
-# Fits ln(I/I0) = a x + b x^2 with x = ln(T/T0), T in kelvin, by least
-# squares through the temperatures other than T0. Returns {a b}.
-proc model::power_law {temp currents} {
-    if {![dict exists $currents $temp]} {
-        error "no current at the corner's temperature $temp C"
+# Fits ln(y/y0) = c1 x + c2 x^2 + ... + cn x^n with x = ln(T/T0), T in
+# kelvin, by least squares through the temperatures other than T0, where y0 is
+# the value at T0. Returns {c1 ... cn}.
+proc model::log_poly {temp values degree} {
+    if {![dict exists $values $temp]} {
+        error "no value at the corner's temperature $temp C"
     }
-    set reference [dict get $currents $temp]
-    set sxx 0.0
-    set sxxx 0.0
-    set sxxxx 0.0
-    set sxy 0.0
-    set sxxy 0.0
-    set count 0
-    dict for {other current} $currents {
+    set reference [dict get $values $temp]
+    set rows {}
+    set targets {}
+    dict for {other value} $values {
         if {$other == $temp} {
             continue
         }
-        if {$current <= 0.0 || $reference <= 0.0} {
-            error "a current of $current A at $other C has no logarithm"
+        if {$value <= 0.0 || $reference <= 0.0} {
+            error "a value of $value at $other C has no logarithm"
         }
         set x [expr {log(($other + 273.15) / ($temp + 273.15))}]
-        set y [expr {log($current / $reference)}]
-        set sxx   [expr {$sxx + $x * $x}]
-        set sxxx  [expr {$sxxx + $x * $x * $x}]
-        set sxxxx [expr {$sxxxx + $x * $x * $x * $x}]
-        set sxy   [expr {$sxy + $x * $y}]
-        set sxxy  [expr {$sxxy + $x * $x * $y}]
-        incr count
+        set row {}
+        for {set power 1} {$power <= $degree} {incr power} {
+            lappend row [expr {pow($x, $power)}]
+        }
+        lappend rows $row
+        lappend targets [expr {log($value / $reference)}]
     }
-    if {$count < 2} {
-        error "a power law with curvature needs two temperatures besides $temp C"
+    if {[llength $rows] < $degree} {
+        error "a law of degree $degree needs $degree temperatures besides $temp C"
     }
-    set determinant [expr {$sxx * $sxxxx - $sxxx * $sxxx}]
-    if {abs($determinant) < 1e-30} {
-        error "the temperatures do not fix a power law with curvature"
+
+    # normal equations
+    set normal {}
+    set right {}
+    for {set i 0} {$i < $degree} {incr i} {
+        set line {}
+        for {set j 0} {$j < $degree} {incr j} {
+            set sum 0.0
+            foreach row $rows {
+                set sum [expr {$sum + [lindex $row $i] * [lindex $row $j]}]
+            }
+            lappend line $sum
+        }
+        lappend normal $line
+        set sum 0.0
+        foreach row $rows target $targets {
+            set sum [expr {$sum + [lindex $row $i] * $target}]
+        }
+        lappend right $sum
     }
-    set a [expr {($sxy * $sxxxx - $sxxy * $sxxx) / $determinant}]
-    set b [expr {($sxx * $sxxy - $sxxx * $sxy) / $determinant}]
-    return [list $a $b]
+    return [solve $normal $right]
+}
+
+# Gaussian elimination with partial pivoting.
+proc model::solve {matrix vector} {
+    set size [llength $vector]
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-30} {
+            error "the temperatures do not fix the law"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $matrix $column]
+            lset matrix $column [lindex $matrix $pivot]
+            lset matrix $pivot $swap
+            set swap [lindex $vector $column]
+            lset vector $column [lindex $vector $pivot]
+            lset vector $pivot $swap
+        }
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            for {set k $column} {$k < $size} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
+        }
+    }
+    set result [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
+        }
+        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $result
 }
 
 # The ramp rate follows the mean current over the tap difference.

@@ -17,7 +17,8 @@ set folder      $::env(SIGNOFF_DIR)
 set temp        $::env(SIGNOFF_TEMP)
 set vdd         $::env(SIGNOFF_VDD)
 set threshold   [expr {$vdd / 2.0}]
-set law_temps   [lsort -real -unique [list -40 27 125 $temp]]
+set law_temps   [lsort -real -unique [list -40 -12.5 27 70 125 $temp]]
+set delay_temps [lsort -real -unique [list -40 27 125 $temp]]
 set other_vdd   [expr {$vdd > 1.8 ? 1.62 : 1.98}]
 set workers     3
 
@@ -52,44 +53,71 @@ set supply_bias [model::bias_figures $folder bias_supply]
 # The charge that the new capacitor shares with the comparator's input depends
 # on how far the old one has fallen, so a first run finds B's decision and the
 # second moves the select to A 2 ns after it, as the sequencer does.
-set i_ramp   [expr {([dict get $corner_bias i_top] + [dict get $corner_bias i_bottom]) / 2.0}]
-set v1       [dict get $corner_bias v1]
-set v2       [dict get $corner_bias v2]
-set half     [expr {14.7e-12 * ($v1 - $v2) / $i_ramp}]
-set toggle   [expr {1.5e-6 + 1.4 * $half}]
-foreach tag {ramp_first ramp} {
-    set ramp_parameters [dict create \
-        i_ramp $i_ramp i_cmp [dict get $corner_bias i_cmp] v1 $v1 \
-        t_toggle $toggle t_stop [expr {$toggle + 1.5 * $half + 0.5e-6}]]
-    runs::run_decks [list [list $tag [model::block_deck $tag ramp.sp $temp $vdd $ramp_parameters] $temp]] 1
-    set toggle [expr {[model::decision_time $folder ${tag}_ $threshold 1.5e-6] + 2e-9}]
+proc ramp_current {figures} {
+    return [expr {([dict get $figures i_top] + [dict get $figures i_bottom]) / 2.0}]
 }
-set ramp [model::ramp_figures $folder ramp_ $threshold $i_ramp]
+set toggles [dict create]
+foreach delay_temp $delay_temps {
+    set figures [dict get $bias $delay_temp]
+    set half [expr {14.7e-12 * ([dict get $figures v1] - [dict get $figures v2]) / [ramp_current $figures]}]
+    dict set toggles $delay_temp [expr {1.5e-6 + 1.4 * $half}]
+}
+foreach pass {first final} {
+    set jobs {}
+    foreach delay_temp $delay_temps {
+        set figures [dict get $bias $delay_temp]
+        set half [expr {14.7e-12 * ([dict get $figures v1] - [dict get $figures v2]) / [ramp_current $figures]}]
+        set toggle [dict get $toggles $delay_temp]
+        set tag [model::temp_tag ramp_$pass $delay_temp]
+        set ramp_parameters [dict create \
+            i_ramp [ramp_current $figures] i_cmp [dict get $figures i_cmp] v1 [dict get $figures v1] \
+            t_toggle $toggle t_stop [expr {$toggle + 1.5 * $half + 0.5e-6}]]
+        lappend jobs [list $tag [model::block_deck $tag ramp.sp $delay_temp $vdd $ramp_parameters] $delay_temp]
+    }
+    runs::run_decks $jobs $workers
+    foreach delay_temp $delay_temps {
+        set tag [model::temp_tag ramp_$pass $delay_temp]
+        dict set toggles $delay_temp [expr {[model::decision_time $folder ${tag}_ $threshold 1.5e-6] + 2e-9}]
+    }
+}
+set ramps [dict create]
+foreach delay_temp $delay_temps {
+    dict set ramps $delay_temp [model::ramp_figures $folder [model::temp_tag ramp_final $delay_temp]_ \
+        $threshold [ramp_current [dict get $bias $delay_temp]]]
+}
+set ramp [dict get $ramps $temp]
 
 # ==============================================================================
 # Parameters
 # ==============================================================================
 
-lassign [model::power_law $temp [dict map {law_temp figures} $bias {
-    expr {([dict get $figures i_top] + [dict get $figures i_bottom]) / 2.0}
-}]] exponent curvature
-set cold [dict get $bias -40]
-set hot  [dict get $bias 125]
+lassign [model::log_poly $temp [dict map {law_temp figures} $bias {ramp_current $figures}] 3] \
+    current_exponent current_curvature current_cube
+lassign [model::log_poly $temp [dict map {delay_temp figures} $ramps {dict get $figures delay}] 2] \
+    delay_exponent delay_curvature
+set cold [dict get $bias [lindex $law_temps 0]]
+set hot  [dict get $bias [lindex $law_temps end]]
+set share_cold [dict get $ramps [lindex $delay_temps 0] share]
+set share_hot  [dict get $ramps [lindex $delay_temps end] share]
 set parameters [dict create \
     T_CORNER    $temp \
     VDD_CORNER  $vdd \
-    V1          $v1 \
-    V2          $v2 \
+    V1          [dict get $corner_bias v1] \
+    V2          [dict get $corner_bias v2] \
     V1_TC       [expr {([dict get $hot v1] - [dict get $cold v1]) / 165.0}] \
     V2_TC       [expr {([dict get $hot v2] - [dict get $cold v2]) / 165.0}] \
     I_TOP       [dict get $corner_bias i_top] \
     I_BOTTOM    [dict get $corner_bias i_bottom] \
-    I_EXP       $exponent \
-    I_CURV      $curvature \
+    I_EXP       $current_exponent \
+    I_CURV      $current_curvature \
+    I_CUBE      $current_cube \
     SUPPLY_COEF [model::supply_coefficient $corner_bias $supply_bias $vdd $other_vdd] \
     C_RAMP      [dict get $ramp capacitance] \
     SHARE       [dict get $ramp share] \
+    SHARE_TC    [expr {($share_hot - $share_cold) / 165.0 / [dict get $ramp share]}] \
     T_D         [dict get $ramp delay] \
+    TD_EXP      $delay_exponent \
+    TD_CURV     $delay_curvature \
     T_RECOVER   [dict get $ramp recovery] \
     T_START     [dict get $corner_bias start]]
 model::write_parameters [file join $folder model_parameters.txt] $parameters
@@ -98,6 +126,8 @@ model::write_parameters [file join $folder model_parameters.txt] $parameters
 # Model and transistors
 # ==============================================================================
 
+set half    [expr {14.7e-12 * ([dict get $corner_bias v1] - [dict get $corner_bias v2])
+    / [ramp_current $corner_bias]}]
 set stop_us [expr {2.0 + 1e6 * [dict get $parameters T_START] + 30e6 * 2.0 * $half}]
 set model_wave [model::run $folder $parameters $temp $vdd $stop_us]
 set model_freq [freq::measure $model_wave $threshold]
@@ -108,7 +138,8 @@ set model_wake [freq::wake $model_wave $threshold 2e-6]
 # every other frequency and time from the real-number model.
 foreach {name scale unit} {
     V1 1 v  V2 1 v  I_TOP 1e6 ua  I_BOTTOM 1e6 ua  I_EXP 1 {}  I_CURV 1 {}
-    SUPPLY_COEF 100 pct_per_v  C_RAMP 1e12 pf  SHARE 100 pct  T_D 1e9 ns
+    I_CUBE 1 {}  SUPPLY_COEF 100 pct_per_v  C_RAMP 1e12 pf  SHARE 100 pct
+    SHARE_TC 100 pct_per_k  T_D 1e9 ns  TD_EXP 1 {}  TD_CURV 1 {}
     T_RECOVER 1e9 ns  T_START 1e6 us
 } {
     set label [string tolower $name]

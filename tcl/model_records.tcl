@@ -8,11 +8,11 @@ source [file join $here model.tcl]
 source [file join $here trim.tcl]
 source [file join $here batch_poly.tcl]
 
-if {[llength $argv] != 2 || [lindex $argv 0] ni {corners mismatch}} {
-    puts stderr "usage: model_records.tcl corners|mismatch RUN_FOLDER"
+if {[llength $argv] ni {2 3} || [lindex $argv 0] ni {corners mismatch}} {
+    puts stderr "usage: model_records.tcl corners|mismatch RUN_FOLDER ?TRIM_RUNS?"
     exit 2
 }
-lassign $argv mode run
+lassign $argv mode run trim_runs
 
 set corners      {tt ss_cold ff_hot}
 set vdd          1.8
@@ -78,8 +78,49 @@ proc run_folders {run pattern} {
     return $found
 }
 
+# The model against the transistors of a trim run at the same corner, at the
+# trim run's temperatures.
+proc compare {corner frequencies trim_runs} {
+    global vdd
+    set path [file join $trim_runs ${corner}_vdd_$vdd trim_sweep.txt]
+    if {![file readable $path]} {
+        error "the trim sweep $path is missing"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    puts "  Against the transistors of [file normalize $path]:"
+    puts [format "  %7s %14s %12s %10s" "T (C)" "transistors" "model" "error (%)"]
+    foreach line $lines {
+        if {[llength $line] != 3 || ![string is double -strict [lindex $line 0]]
+                || ![string is double -strict [lindex $line 1]]} {
+            error "$path holds a line that is not three numbers: $line"
+        }
+        lassign $line temp transistor_khz
+        set wave_temp [expr {$temp == round($temp) ? int($temp) : $temp}]
+        if {![dict exists $frequencies $wave_temp]} {
+            set model_khz [model_at $corner $temp]
+        } else {
+            set model_khz [expr {[dict get $frequencies $wave_temp] / 1e3}]
+        }
+        puts [format "  %7.1f %14.4f %12.4f %10.4f" $temp $transistor_khz $model_khz \
+            [expr {100.0 * ($model_khz / $transistor_khz - 1.0)}]]
+    }
+    puts ""
+}
+
+# The model at a temperature outside the record's grid, in kHz.
+proc model_at {corner temp} {
+    global folder parameters_of vdd
+    set parameters [dict get $parameters_of $corner]
+    set stop_us [expr {2.0 + 1e6 * [dict get $parameters T_START] + 600.0}]
+    set wave [model::run $folder $parameters $temp $vdd $stop_us ${corner}_extra_[string map {- m . p} $temp]]
+    return [expr {[freq::measure $wave [expr {$vdd / 2.0}]] / 1e3}]
+}
+
 set folder [file join $run records]
 file mkdir $folder
+set parameters_of [dict create]
 
 # ==============================================================================
 # Corners
@@ -93,6 +134,7 @@ if {$mode eq "corners"} {
             error "[llength $found] runs of the model bench at $corner under $run, not one"
         }
         set parameters [read_parameters [file join [lindex $found 0] model_parameters.txt]]
+        dict set parameters_of $corner $parameters
         dict set results $corner [sweep $folder $corner $parameters]
     }
 
@@ -123,6 +165,9 @@ if {$mode eq "corners"} {
         }
         puts [format "  largest residual %.4f %%" $worst]
         puts ""
+        if {$trim_runs ne ""} {
+            compare $corner $frequencies $trim_runs
+        }
     }
 
     puts "Node-level accuracy"

@@ -19,54 +19,71 @@ proc write_wave {path times values} {
 }
 
 # ==============================================================================
-# Power law
+# Laws in ln T
 # ==============================================================================
 
-proc current_at {temp exponent curvature} {
+proc value_at {temp coefficients} {
     set x [expr {log(($temp + 273.15) / 300.15)}]
-    return [expr {2e-6 * exp($exponent * $x + $curvature * $x * $x)}]
+    set exponent 0.0
+    set power 1
+    foreach coefficient $coefficients {
+        set exponent [expr {$exponent + $coefficient * pow($x, $power)}]
+        incr power
+    }
+    return [expr {2e-6 * exp($exponent)}]
 }
 
-test model-law-known {a known exponent and curvature come back} -body {
-    set currents [dict create]
-    foreach temp {-40 27 125} {
-        dict set currents $temp [current_at $temp -1.35 0.4]
+proc known_values {temps coefficients} {
+    set values [dict create]
+    foreach temp $temps {
+        dict set values $temp [value_at $temp $coefficients]
     }
-    lassign [model::power_law 27 $currents] exponent curvature
-    expr {abs($exponent + 1.35) < 1e-9 && abs($curvature - 0.4) < 1e-9}
+    return $values
+}
+
+test model-law-known {a known law of degree 3 comes back from five temperatures} -body {
+    set found [model::log_poly 27 [known_values {-40 -12.5 27 70 125} {-1.35 0.4 -0.8}] 3]
+    expr {abs([lindex $found 0] + 1.35) < 1e-9 && abs([lindex $found 1] - 0.4) < 1e-9
+          && abs([lindex $found 2] + 0.8) < 1e-9}
+} -result 1
+
+test model-law-exact {two other temperatures fix a law of degree 2} -body {
+    set found [model::log_poly 27 [known_values {-40 27 125} {1.2 0.3}] 2]
+    expr {abs([lindex $found 0] - 1.2) < 1e-9 && abs([lindex $found 1] - 0.3) < 1e-9}
 } -result 1
 
 test model-law-sign {a current that falls with temperature gives a negative exponent} -body {
-    lassign [model::power_law 27 [dict create -40 3e-6 27 2e-6 125 1.3e-6]] exponent
+    lassign [model::log_poly 27 [dict create -40 3e-6 27 2e-6 125 1.3e-6] 1] exponent
     expr {$exponent < 0}
 } -result 1
 
 test model-law-order {the temperatures may come in any order} -body {
-    set forward [model::power_law 27 [dict create -40 3e-6 27 2e-6 125 1.3e-6]]
-    set backward [model::power_law 27 [dict create 125 1.3e-6 27 2e-6 -40 3e-6]]
+    set forward [model::log_poly 27 [dict create -40 3e-6 27 2e-6 125 1.3e-6] 2]
+    set backward [model::log_poly 27 [dict create 125 1.3e-6 27 2e-6 -40 3e-6] 2]
     expr {abs([lindex $forward 0] - [lindex $backward 0]) < 1e-12
           && abs([lindex $forward 1] - [lindex $backward 1]) < 1e-12}
 } -result 1
 
 test model-law-kelvin {a pure power law in kelvin has no curvature} -body {
-    set currents [dict create]
-    foreach temp {-40 27 125} {
-        dict set currents $temp [current_at $temp -1.5 0.0]
-    }
-    lassign [model::power_law 27 $currents] exponent curvature
+    lassign [model::log_poly 27 [known_values {-40 27 125} {-1.5}] 2] exponent curvature
     expr {abs($exponent + 1.5) < 1e-9 && abs($curvature) < 1e-9}
 } -result 1
 
+test model-law-corner-reference {the corner's own value is the reference} -body {
+    lassign [model::log_poly -40 [dict create -40 4e-6 27 2e-6] 1] exponent
+    expr {abs($exponent - log(0.5) / log(300.15 / 233.15)) < 1e-9}
+} -result 1
+
 test model-law-no-corner {the corner's own temperature must be there} -body {
-    model::power_law 27 [dict create -40 3e-6 125 1.3e-6]
+    model::log_poly 27 [dict create -40 3e-6 125 1.3e-6] 2
 } -returnCodes error -match glob -result {*corner's temperature*}
 
 test model-law-too-few {one other temperature does not fix curvature} -body {
-    model::power_law 27 [dict create 27 2e-6 125 1.3e-6]
-} -returnCodes error -match glob -result {*two temperatures*}
+    model::log_poly 27 [dict create 27 2e-6 125 1.3e-6] 2
+} -returnCodes error -match glob -result {*needs 2 temperatures*}
 
-test model-law-negative {a current that is not positive fails} -body {
-    model::power_law 27 [dict create -40 -3e-6 27 2e-6 125 1.3e-6]
+test model-law-negative {a value that is not positive fails} -body {
+    model::log_poly 27 [dict create -40 -3e-6 27 2e-6 125 1.3e-6] 2
 } -returnCodes error -match glob -result {*logarithm*}
 
 # ==============================================================================

@@ -13,12 +13,16 @@ module germu_model_tb #(
     parameter real V2_TC       = 0.0,
     parameter real I_TOP       = 2.0e-6,
     parameter real I_BOTTOM    = 2.0e-6,
-    parameter real I_EXP       = -1.2,
+    parameter real I_EXP       = -1.5,
     parameter real I_CURV      = 0.0,
+    parameter real I_CUBE      = 0.0,
     parameter real SUPPLY_COEF = 0.0,
     parameter real C_RAMP      = 14.7e-12,
     parameter real SHARE       = 0.01,
+    parameter real SHARE_TC    = 0.0,
     parameter real T_D         = 100e-9,
+    parameter real TD_EXP      = 1.5,
+    parameter real TD_CURV     = 0.0,
     parameter real T_RECOVER   = 50e-9,
     parameter real T_START     = 20e-6,
     parameter real D           = 150e-9,
@@ -37,8 +41,9 @@ module germu_model_tb #(
     germu_model #(
         .T_CORNER(T_CORNER), .VDD_CORNER(VDD_CORNER), .V1(V1), .V2(V2),
         .V1_TC(V1_TC), .V2_TC(V2_TC), .I_TOP(I_TOP), .I_BOTTOM(I_BOTTOM),
-        .I_EXP(I_EXP), .I_CURV(I_CURV), .SUPPLY_COEF(SUPPLY_COEF),
-        .C_RAMP(C_RAMP), .SHARE(SHARE), .T_D(T_D), .T_RECOVER(T_RECOVER),
+        .I_EXP(I_EXP), .I_CURV(I_CURV), .I_CUBE(I_CUBE), .SUPPLY_COEF(SUPPLY_COEF),
+        .C_RAMP(C_RAMP), .SHARE(SHARE), .SHARE_TC(SHARE_TC), .T_D(T_D),
+        .TD_EXP(TD_EXP), .TD_CURV(TD_CURV), .T_RECOVER(T_RECOVER),
         .T_START(T_START), .D(D), .TW(TW), .T_RESET(T_RESET)
     ) dut (
         .en(en), .temp_c(temp_c), .vdd(vdd), .clk(clk)
