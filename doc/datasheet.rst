@@ -211,50 +211,72 @@ at the three corners, from the trim runs of CI.
 ----------------
 
 Each part is trimmed alone, so every error that is a fixed ratio of f drops
-out, and only what changes with temperature, supply or time remains. The
-table gives each source with the run or calculation behind it.
+out, and what remains is the part of each source that changes with
+temperature or supply. The table gives each source after trim, at 1.8 V ±5 %
+from -40 C to 125 C, with the run or calculation behind it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 18 58
+   :widths: 22 14 64
 
    * - Source
      - After trim
      - Run or calculation
-   * - Mirror mismatch
-     - to come
-     - Before trim it is the largest share of the spread: 2.26 % of f from
-       the reference (V-to-I offset 2.0 %) and 0.92 % from the core
-       (make mismatch, doc/mismatch_record.txt). After trim only its drift
-       with temperature remains.
+   * - Mirror mismatch and offsets
+     - ±0.035 %
+     - Before trim the reference gives 2.26 % of f (σ) and the core 0.92 %
+       (make mismatch). Trimmed alone over 20 seeds, the model's largest
+       residual ranges from 0.080 to 0.141 % against 0.108 % without
+       mismatch (make model-mismatch, doc/model_mismatch_record.txt), so
+       mismatch moves it by at most 0.033 %.
    * - Comparator offset drift and delay
-     - to come
-     - The comparator's offset is 0.48 % of f before trim. t_d is 4.5 to
-       4.7 % of the half period over the corners (model bench), and its
-       change with temperature at one corner is part of the trim residual.
+     - in the rows above and below
+     - t_d falls from 4.68 % of the half period at -40 C to 4.49 % at 125 C
+       (model at tt). The power law and the batch polynomial take up that
+       change, and what is left is part of the fit residual. The offset's
+       drift is in the mismatch row, since each seed draws the comparator's
+       mismatch.
    * - Capacitor ratio
-     - 0.00 %
-     - C_A and C_B match within 0.0075 % (σ, make mismatch), and a period is
-       one ramp of each, so their ratio does not enter f. The kit's MIM
-       model has no temperature coefficient.
+     - 0 %
+     - A period is one ramp of each capacitor, so their ratio does not enter
+       f. C_A and C_B match within 0.0075 % (σ, make mismatch), and the
+       kit's MIM model has no temperature coefficient.
    * - Supply
-     - 0.08 %
-     - 0.437 %/V at worst (supply bench, ss_cold) over a ±5 % supply of
-       ±0.09 V.
+     - ±0.04 %
+     - 0.437 %/V at worst (supply bench, ss_cold) over ±0.09 V.
    * - Fit residual
-     - 0.033 %
-     - Largest trim residual of CI over the three corners (trim bench,
-       ss_cold).
+     - ±0.033 %
+     - Largest residual of the transistors over the three corners (trim
+       bench, ss_cold). The model gives 0.08 to 0.11 % (make model-records),
+       which holds its own error in the shape of f(T) of up to 0.1 %.
+   * - **Total**
+     - **±0.11 %**
+     - Linear sum of the rows.
 
 7.2 Node-level accuracy
 -----------------------
 
 The firmware applies the law at the temperature that the node's sensor
-reports, so a sensor error adds its own share. The specification gives the
-frequency's slope as 0.5 to 0.65 % per degree. The law's own slope is |B|/T,
-which is 0.64 %/C at -40 C and 0.37 %/C at 125 C for B = -1.49.
+reports, so the sensor's error adds the frequency's slope times that error.
+The specification gives the slope as 0.5 to 0.65 % per degree. The law's own
+slope |B|/T is 0.64 %/C at -40 C and 0.38 %/C at 125 C for B = -1.48 to -1.50
+(make model-records), so the worst temperature is -40 C, where it reaches
+the top of the specification's range.
 
-to come
+The table gives the node-level accuracy at -40 C, the worst temperature, as
+the budget's ±0.11 % plus 0.65 %/C times the sensor's error.
+
+==================  ==================
+Sensor error (C)    Node accuracy (%)
+==================  ==================
+±0.25               ±0.27
+±0.5                ±0.44
+±1.0                ±0.76
+±1.5                ±1.09
+==================  ==================
+
+A sensor accurate to ±1.0 C keeps the node within ±0.76 %, and the node stays
+within ±1 % for a sensor error of up to ±1.37 C.
 
 8 Real-number model
 ===================

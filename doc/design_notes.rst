@@ -212,8 +212,29 @@ its fix. Figures come from schematic simulations at the corner named.
    different loads of the machine. The layouts add 55 shorted dummy devices
    and about 370 wiring capacitors, and which of them costs the time has not
    been measured. Run alone, the bench at tt took 317 s for 180 us (1.8 s/us),
-   and in CI, eight runs at a time, 1.6 to 3.1 s/us. The target of 0.5 s/us
-   is not met and stays open.
+   and in CI, eight runs at a time, 1.6 to 3.1 s/us.
+
+   A fourth attempt traced every solver attempt and Newton iteration of a
+   60 us copy of the oscillator bench at tt through libngspice (5,179
+   accepted and 2,138 rejected points, 45,372 iterations). Once settled, a
+   half period costs about 2,190 iterations, of which only 70 fall on the
+   ramp. The rest sit at the decision (446), in the logic edges just after the
+   toggle (528), at the fall of cmp (422) and at the start of the precharge
+   (367). Rejected steps take 41 % of the iterations and 30 Newton failures,
+   all within 9 ns of a cmp edge where the comparator's Schmitt trigger snaps,
+   take 12 %. Two overrides of ngspice explain why tolerances had no effect.
+   With any XSPICE device in the deck it forces trtol to 1 (its log says so),
+   and it raises a transient iteration limit below 100 to 100. Loosening the
+   step control through xtrtol lets one step cross the comparator's edge, so
+   the input bridge sees the decision late. xtrtol of 7 lost an edge and moved
+   f by 1.0 %, and xtrtol of 2 put the events 9.5 ns late with t_d scattered
+   over 11 ns. chgtol = 1e-13 moved f by 0.11 %, bypass by 1.6 %, and xmu,
+   rshunt and a step limit gained nothing. The input buffers of the
+   co-simulated logic now carry the kit's pin capacitance of the cells they
+   drive, which they lacked, and which cut the iterations by 3 %. Without the
+   Schmitt trigger's feedback the iterations fell by 20 %, but its
+   hysteresis guards the select register against a slow, noisy comparator
+   edge, so it stays. The target of 0.5 s/us is not met and stays open.
 
 4.5 Benches on the macro's own blocks
    The start-up bench now runs the macro's blocks with I0 and the core's

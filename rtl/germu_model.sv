@@ -43,15 +43,17 @@ endmodule
 // Reference, core, ramp and comparator
 // =============================================================================
 
-// Each ramp discharges one capacitor C from V1 by the mirror's current, which
-// follows the capacitor's voltage as I(v) = I_BOTTOM + g (v - V2) with
+// Each ramp discharges one capacitor C from V1 by MD's current 4 I1, where I1
+// is set by VR across the M1/M3 pair. That current follows the capacitor's
+// voltage as I(v) = I_BOTTOM + g (v - V2) with
 // g = (I_TOP - I_BOTTOM) / (V1 - V2). The comparator rises T_D after the
 // selected capacitor crosses V2, so each half period is
 //
 //     T/2 = (C / g) ln(I(V1 - delta) / I(V2)) + T_D  ->  C dV' / I + T_D
 //
 // with dV' = V1 - V2 - delta and delta = SHARE (V1 - v_old), the charge that
-// the new capacitor shares with the comparator input at each toggle.
+// the new capacitor shares with the comparator input at each toggle, and
+// f = 1 / T.
 //
 // Temperature moves the current and the comparator's delay as power laws with
 // curvature in x = ln(T/T0), the shared charge and the taps linearly, and the

@@ -18,6 +18,15 @@ xin_sel_late   sel_late   VSS VSS VDDD VDDD sel_late_b   sky130_fd_sc_hd__buf_1
 xin_unsel_late unsel_late VSS VSS VDDD VDDD unsel_late_b sky130_fd_sc_hd__buf_1
 xin_watchdog   watchdog   VSS VSS VDDD VDDD watchdog_b   sky130_fd_sc_hd__buf_1
 
+* input pin loads
+* The bridges load nothing, so each buffer carries the kit's tt pin
+* capacitance of the cells that it drives in the netlist, plus 2 fF of wire.
+cpin_en         en_b         VSS 16.4f
+cpin_cmp        cmp_b        VSS 3.5f
+cpin_sel_late   sel_late_b   VSS 3.6f
+cpin_unsel_late unsel_late_b VSS 3.5f
+cpin_watchdog   watchdog_b   VSS 4.4f
+
 * threshold at VDDD/2
 ehalf half VSS VDDD VSS 0.5
 

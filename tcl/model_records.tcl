@@ -198,9 +198,8 @@ puts "Each sample's parameters come from its own block runs, each of which draws
 puts "its own mismatch, and each sample is trimmed alone at [join $trim_temps { and }] C with the"
 puts "committed batch polynomial. Every figure below comes from the model."
 puts ""
-puts [format "  %-14s %10s %10s %14s" sample "f27 (kHz)" B "residual (%)"]
+puts [format "  %-22s %12s %10s %14s" sample "f25 C (kHz)" B "residual (%)"]
 set worsts {}
-set untrimmed {}
 foreach sample_folder [run_folders $run tt*sample_*] {
     set sample [file tail $sample_folder]
     set parameters [read_parameters [file join $sample_folder model_parameters.txt]]
@@ -208,8 +207,7 @@ foreach sample_folder [run_folders $run tt*sample_*] {
     lassign [trimmed $frequencies] law residuals
     set worst [trim::worst $residuals]
     lappend worsts $worst
-    lappend untrimmed [dict get $frequencies 25]
-    puts [format "  %-14s %10.3f %10.5f %14.4f" $sample [expr {[dict get $frequencies 25] / 1e3}] \
+    puts [format "  %-22s %12.3f %10.5f %14.4f" $sample [expr {[dict get $frequencies 25] / 1e3}] \
         [dict get $law B] $worst]
 }
 set count [llength $worsts]

@@ -91,20 +91,23 @@ on the timing nodes stayed reverse biased by at least 470 mV.
 
 ![One period at tt](doc/osc_period.png)
 
-![Trim sweep at tt](doc/trim_tt.png)
+![Frequency and residual after trim](doc/trim_corners.png)
 
 ![Core layout](doc/core_layout.png)
 
-The first two plots are made by `make plots` from the tt runs of the osc and
+The first two plots are made by `make plots` from the runs of the osc and
 trim benches of `make check`. The third shows the four drawn core cells
 (nmos_array, pmos_mirror, ota2 and ota1) as their Magic scripts draw them.
+The datasheet (doc/datasheet.rst) gives every figure with its corner, its
+source and its run, the error budget and the node-level accuracy.
 
 ## 3 Use
 
 The project needs `signoff`, the sign-off command installed on the design
 machines, besides ngspice (with KLU and d_cosim), Icarus Verilog, xschem,
-Yosys (with read_slang), Magic, netgen, KLayout, tclsh and the SKY130 PDK
-under `PDK_ROOT`. `make plots` installs gnuplot where it is missing. Only a
+Yosys (with read_slang), OpenROAD with the OpenROAD flow scripts under
+`FLOW_HOME`, Magic, netgen, KLayout, tclsh and the SKY130 PDK under
+`PDK_ROOT`. `make plots` installs gnuplot where it is missing. Only a
 run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
 
@@ -123,6 +126,8 @@ make check
 ```
 
 CI runs `bash .ci/run`, which installs what is missing and calls `make check`.
+`make flow` takes the sequencer through the stock OpenROAD flow alone, with
+its outputs in build/flow.
 `make test` runs the Tcl tests alone and `make osc CORNER=ss_cold` runs the
 oscillator at another corner. Four targets run outside CI and record what
 they printed, failures too: `make crossings` runs each block's shortest bench
@@ -131,7 +136,12 @@ decision` runs the sequencer's decisions with the logic as kit cells and
 co-simulated (doc/decision_record.txt), `make mismatch` runs each block alone
 over the seeds of the spread (doc/mismatch_record.txt), and `make osc-dr8`
 starts the oscillator with C_A just above Vr2 (doc/dr8_record.txt). `make
-batch-poly` fits the trim's batch polynomial on the typical sweep.
+batch-poly` fits the trim's batch polynomial on the typical sweep. Two more
+targets run the real-number model where the transistors would take too long:
+`make model-records` gives the residual after trim every 5 C and the
+node-level accuracy (doc/model_record.txt), and `make model-mismatch` the
+residual after trim over the 20 seeds of the spread
+(doc/model_mismatch_record.txt).
 
 The whole-circuit benches run the sequencer's synthesised kit-cell netlist in
 Icarus through ngspice's d_cosim, with kit buffers at transistor level on every
@@ -159,10 +169,11 @@ The macro `germu` (spice/germu.spice) has these ports.
 |------|----------|
 | xschem/ | leaf cells, xschem schematics on the kit's symbols |
 | spice/ | reference, core, sequencer and top levels, hand-written SPICE, and the two views of the logic |
-| rtl/ | sequencer logic, SystemVerilog, and its co-simulation wrapper |
+| rtl/ | sequencer logic, SystemVerilog, its co-simulation wrapper, and the real-number model |
+| flow/ | the sequencer's configuration, constraints and script for the stock OpenROAD flow |
 | layout/ | Magic scripts of the drawn core cells |
-| benches/ | sign-off benches, plain ngspice decks, block benches in benches/blocks/ and benches/cells/, and the configurations of the targets outside CI |
-| tcl/ | frequency extraction, trim fit, whole-circuit runs, sequencer synthesis and bench scripts |
+| benches/ | sign-off benches, plain ngspice decks, block benches in benches/blocks/ and benches/cells/, the model's block decks and testbench in benches/model/, the sequencer's testbenches in benches/seq/, and the configurations of the targets outside CI |
+| tcl/ | frequency extraction, trim fit, model parameters, whole-circuit runs, sequencer synthesis and bench scripts |
 | tests/ | Tcl tests, planted faults in tests/faults/ |
 | signoff/ | sign-off configurations (the whole circuit and each drawn cell), locked limits, open items |
-| doc/ | design review, design notes, run records, datasheet plots and their scripts |
+| doc/ | datasheet, design review, design notes, run records, plots and their scripts |
