@@ -192,6 +192,7 @@ crossings: all
 	@for corner in $(CROSSINGS); do \
 	    ( for bench in $(CROSSING_BENCHES); do \
 	          signoff sim benches/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	              $$( [ $$bench = ref_ratio ] && echo --schematic ) \
 	              --out $(BUILD)/crossings/$${corner}_$$bench 2>&1 | grep -v '^Not a sign-off'; \
 	      done > $(BUILD)/crossings/$$corner.txt ) & \
 	done; wait
@@ -210,7 +211,8 @@ MISMATCH_RUNS := mm_reference mm_core mm_comparator mm_ramp
 mismatch: all
 	for bench in $(MISMATCH_RUNS); do \
 	    signoff sim benches/mismatch/mismatch.toml $$bench --corner tt --samples 20 \
-	        $$( [ $$bench = mm_core ] && echo --schematic ) --out $(BUILD)/signoff/mismatch_$$bench || exit 1; \
+	        $$( case $$bench in mm_core|mm_reference) echo --schematic ;; esac ) \
+	        --out $(BUILD)/signoff/mismatch_$$bench || exit 1; \
 	done
 	tclsh tcl/mismatch_shares.tcl $(addprefix $(BUILD)/signoff/mismatch_,$(MISMATCH_RUNS)) > doc/mismatch_record.txt
 	@tail -6 doc/mismatch_record.txt

@@ -85,30 +85,3 @@ C {devices/lab_pin.sym} -20 520 0 0 {name=l50 lab=pd}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l52 lab=VSS}
 T {W/L 0.5/0.6: power-down clamp} 40 560 0 0 0.2 0.2 {}
-C {devices/capa.sym} 320 520 0 0 {name=Cw1 value=3f}
-C {devices/lab_pin.sym} 320 490 0 0 {name=l53 lab=dvi}
-C {devices/lab_pin.sym} 320 550 0 0 {name=l54 lab=VSS}
-C {devices/capa.sym} 640 520 0 0 {name=Cw2 value=2f}
-C {devices/lab_pin.sym} 640 490 0 0 {name=l55 lab=gc}
-C {devices/lab_pin.sym} 640 550 0 0 {name=l56 lab=VSS}
-C {devices/capa.sym} 960 520 0 0 {name=Cw3 value=1f}
-C {devices/lab_pin.sym} 960 490 0 0 {name=l57 lab=fd}
-C {devices/lab_pin.sym} 960 550 0 0 {name=l58 lab=VSS}
-C {devices/capa.sym} 1280 520 0 0 {name=Cw4 value=1f}
-C {devices/lab_pin.sym} 1280 490 0 0 {name=l59 lab=mvi_1}
-C {devices/lab_pin.sym} 1280 550 0 0 {name=l60 lab=VSS}
-C {devices/capa.sym} 1600 520 0 0 {name=Cw5 value=1f}
-C {devices/lab_pin.sym} 1600 490 0 0 {name=l61 lab=mvi_2}
-C {devices/lab_pin.sym} 1600 550 0 0 {name=l62 lab=VSS}
-C {devices/capa.sym} 0 780 0 0 {name=Cw6 value=1f}
-C {devices/lab_pin.sym} 0 750 0 0 {name=l63 lab=mvi_3}
-C {devices/lab_pin.sym} 0 810 0 0 {name=l64 lab=VSS}
-C {devices/capa.sym} 320 780 0 0 {name=Cw7 value=1f}
-C {devices/lab_pin.sym} 320 750 0 0 {name=l65 lab=mi0_1}
-C {devices/lab_pin.sym} 320 810 0 0 {name=l66 lab=VSS}
-C {devices/capa.sym} 640 780 0 0 {name=Cw8 value=1f}
-C {devices/lab_pin.sym} 640 750 0 0 {name=l67 lab=mi0_2}
-C {devices/lab_pin.sym} 640 810 0 0 {name=l68 lab=VSS}
-C {devices/capa.sym} 960 780 0 0 {name=Cw9 value=1f}
-C {devices/lab_pin.sym} 960 750 0 0 {name=l69 lab=mi0_3}
-C {devices/lab_pin.sym} 960 810 0 0 {name=l70 lab=VSS}

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# core_layout.py  Picture of the four drawn core cells side by side
+# core_layout.py  Picture of the drawn cells side by side
 # -----------------------------------------------------------------------------
 
 # Run by make plots with $PYTHON_EXE, which has KLayout's module.
@@ -10,7 +10,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 folder, out = sys.argv[1], sys.argv[2]
-cells = ["nmos_array", "pmos_mirror", "ota2", "ota1"]
+cells = ["nmos_array", "pmos_mirror", "ota2", "ota1", "i0_mirror"]
 
 # cells in a row, 10 um apart
 layout = db.Layout()
