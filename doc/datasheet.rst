@@ -32,9 +32,9 @@ input at each toggle. VR, Vr1 and Vr2 are taps of one ladder on VREF, so f
 follows µn·Cox/C_MIM·VREF and holds no threshold voltage to first order.
 
 The figures of this datasheet come from transistor-level ngspice runs of
-`signoff run signoff/germu.toml` in CI, in which the four drawn core cells
-(nmos_array, pmos_mirror, ota1, ota2) are simulated from their extracted
-layout and every other block from its schematic, unless a figure is marked as
+`signoff run signoff/germu.toml` in CI, in which the five drawn cells
+(nmos_array, pmos_mirror, ota1, ota2 and i0_mirror) are simulated from their
+extracted layout and every other block from its schematic, unless a figure is marked as
 coming from the real-number model.
 
 2 Ports
@@ -79,7 +79,7 @@ CLK load               one kit cell input  sky130_fd_sc_hd__inv_1
 
 The table gives each row of the specification with its worst figure over the
 corners that the row names. "Extracted core" means the whole circuit with the
-four drawn core cells extracted and every other block as schematic.
+five drawn cells extracted and every other block as schematic.
 
 .. list-table::
    :header-rows: 1
@@ -340,8 +340,9 @@ Routing violations                  0         to come
 10 Layout
 =========
 
-The M1/M3/MD array, the M2/M4 mirror, OA1 and OA2 are drawn common-centroid
-by Magic Tcl scripts (layout/) and are extracted in every whole-circuit bench.
+The M1/M3/MD array, the M2/M4 mirror, OA1, OA2 and the I0 mirror are drawn
+common-centroid by Magic Tcl scripts (layout/) and are extracted in every
+whole-circuit bench.
 Each has its own configuration of kind analog with DRC, LVS and one row.
 
 .. image:: core_layout.png

@@ -96,8 +96,9 @@ on the timing nodes stayed reverse biased by at least 470 mV.
 ![Core layout](doc/core_layout.png)
 
 The first two plots are made by `make plots` from the runs of the osc and
-trim benches of `make check`. The third shows the four drawn core cells
-(nmos_array, pmos_mirror, ota2 and ota1) as their Magic scripts draw them.
+trim benches of `make check`. The third shows the five drawn cells
+(nmos_array, pmos_mirror, ota2, ota1 and i0_mirror) as their Magic scripts
+draw them.
 The datasheet (doc/datasheet.rst) gives every figure with its corner, its
 source and its run, the error budget and the node-level accuracy.
 
@@ -147,7 +148,7 @@ The whole-circuit benches run the sequencer's synthesised kit-cell netlist in
 Icarus through ngspice's d_cosim, with kit buffers at transistor level on every
 logic input and output (spice/logic_cosim.spice), because the kit flip-flop at
 transistor level changed state with its clock steady in ngspice (Germu design
-notes, section 4.1). The four drawn core cells are simulated from their
+notes, section 4.1). The five drawn cells are simulated from their
 extracted layout in every bench, and the other blocks from their schematics.
 
 ## 4 Ports
