@@ -304,6 +304,18 @@ its fix. Figures come from schematic simulations at the corner named.
    starts from them.
 
 
+5.5 V-to-I offset, fourth attempt: V7 with more capacitance on g0
+   The sizes of section 5.4 were kept, and a 40/19 lvt gate capacitor from
+   g0 to VDDA (Mcg, length clear of the 20 um bin edge) was added for the
+   loop's phase margin. The reference loops then kept 52.5, 59.5 and 57.6
+   degrees at ss_cold, tt and ff_hot and 52.3 degrees at ss, -40 C, 1.98 V
+   (stab bench), I0 started from power-down in 8.7 to 8.8 us (block bench
+   ref_startup), and the pair's headroom at ff, 125 C, 1.62 V stayed at
+   0.056 V. In the whole circuit (osc bench, schematic with the four core
+   cells extracted) the spread over the 20 seeds at tt fell from 2.11 % to
+   1.35 %, with f at 145.4 kHz, and the osc, pd, startup and stab benches
+   held every row at tt, ss_cold and ff_hot. This variant was landed.
+
 6 Model and sequencer
 =====================
 

@@ -49,12 +49,12 @@ C {devices/lab_pin.sym} -20 260 0 0 {name=l26 lab=pd}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l28 lab=VSS}
 T {W/L 0.5/0.6: holds det low in power-down} 40 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 260 0 0 {name=Mkick L=4.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 260 0 0 {name=Mkick L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 230 0 0 {name=l29 lab=g0}
 C {devices/lab_pin.sym} 300 260 0 0 {name=l30 lab=det}
-C {devices/lab_pin.sym} 340 290 0 0 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 340 290 0 0 {name=l31 lab=ks}
 C {devices/lab_pin.sym} 340 260 0 0 {name=l32 lab=VSS}
-T {W/L 0.5/4.5: pulls g0 until det falls} 360 300 0 0 0.2 0.2 {}
+T {W/L 0.5/1: pulls g0 against Mrep until det falls} 360 300 0 0 0.2 0.2 {}
 C {devices/capa.sym} 640 260 0 0 {name=Cw1 value=2f}
 C {devices/lab_pin.sym} 640 230 0 0 {name=l33 lab=det}
 C {devices/lab_pin.sym} 640 290 0 0 {name=l34 lab=VSS}
@@ -67,3 +67,42 @@ C {devices/lab_pin.sym} 1280 290 0 0 {name=l38 lab=VSS}
 C {devices/capa.sym} 1600 260 0 0 {name=Cw4 value=1f}
 C {devices/lab_pin.sym} 1600 230 0 0 {name=l39 lab=mpu_3}
 C {devices/lab_pin.sym} 1600 290 0 0 {name=l40 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 1560 0 0 {name=Rk1 W=1.41 L=110 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1530 0 0 {name=l41 lab=ks}
+C {devices/lab_pin.sym} 0 1590 0 0 {name=l42 lab=ks_1}
+C {devices/lab_pin.sym} -20 1560 0 0 {name=l43 lab=VSS}
+T {kick current limit, 2 units} 40 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 320 1560 0 0 {name=Rk2 W=1.41 L=110 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 320 1530 0 0 {name=l44 lab=ks_1}
+C {devices/lab_pin.sym} 320 1590 0 0 {name=l45 lab=VSS}
+C {devices/lab_pin.sym} 300 1560 0 0 {name=l46 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 640 1560 0 0 {name=Minvp L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 660 1530 0 0 {name=l47 lab=VDDA}
+C {devices/lab_pin.sym} 620 1560 0 0 {name=l48 lab=det}
+C {devices/lab_pin.sym} 660 1590 0 0 {name=l49 lab=det_b}
+C {devices/lab_pin.sym} 660 1560 0 0 {name=l50 lab=VDDA}
+T {W/L 0.5/0.5: det inverter} 680 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1560 0 0 {name=Minvn L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 1530 0 0 {name=l51 lab=det_b}
+C {devices/lab_pin.sym} 940 1560 0 0 {name=l52 lab=det}
+C {devices/lab_pin.sym} 980 1590 0 0 {name=l53 lab=VSS}
+C {devices/lab_pin.sym} 980 1560 0 0 {name=l54 lab=VSS}
+T {W/L 0.5/0.5: det inverter} 1000 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 1560 0 0 {name=Msw L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1530 0 0 {name=l55 lab=VDDA}
+C {devices/lab_pin.sym} 1260 1560 0 0 {name=l56 lab=det_b}
+C {devices/lab_pin.sym} 1300 1590 0 0 {name=l57 lab=rep}
+C {devices/lab_pin.sym} 1300 1560 0 0 {name=l58 lab=VDDA}
+T {W/L 2/0.5: connects Mrep during the kick} 1320 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1560 0 0 {name=Mrep L=4 W=9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1530 0 0 {name=l59 lab=rep}
+C {devices/lab_pin.sym} 1580 1560 0 0 {name=l60 lab=g0}
+C {devices/lab_pin.sym} 1620 1590 0 0 {name=l61 lab=g0}
+C {devices/lab_pin.sym} 1620 1560 0 0 {name=l62 lab=VDDA}
+T {W/L 9/4: I0 replica, stops g0 at about I0 = 0.096 x Ikick} 1640 1600 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1820 0 0 {name=Cw5 value=1f}
+C {devices/lab_pin.sym} 0 1790 0 0 {name=l63 lab=det_b}
+C {devices/lab_pin.sym} 0 1850 0 0 {name=l64 lab=VSS}
+C {devices/capa.sym} 320 1820 0 0 {name=Cw6 value=1f}
+C {devices/lab_pin.sym} 320 1790 0 0 {name=l65 lab=rep}
+C {devices/lab_pin.sym} 320 1850 0 0 {name=l66 lab=VSS}

@@ -24,37 +24,37 @@ C {devices/lab_pin.sym} 340 30 0 0 {name=l5 lab=da}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=rvi}
 C {devices/lab_pin.sym} 340 -30 0 0 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l8 lab=VDDA}
-T {W/L 15/15: 225 um2 for offset, well at VDDA lifts the tail} 360 40 0 0 0.2 0.2 {}
+T {W/L 15/15 in 3 units: 675 um2 for offset, well at VDDA lifts the tail} 360 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 0 0 0 {name=Min2 L=15 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 660 30 0 0 {name=l9 lab=db}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l10 lab=vr}
 C {devices/lab_pin.sym} 660 -30 0 0 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 660 0 0 0 {name=l12 lab=VDDA}
 T {W/L 15/15: pair to Min1} 680 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=Mla L=10 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=Mla L=10 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 -30 0 0 {name=l13 lab=da}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l14 lab=da}
-C {devices/lab_pin.sym} 980 30 0 0 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 980 30 0 0 {name=l15 lab=sla}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l16 lab=VSS}
-T {W/L 8/10: low Vgs keeps Min1 saturated at ff, 125 C} 1000 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=Mlb L=10 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W/L 16/10, 51 kOhm below: low Vgs keeps Min1 saturated at ff, 125 C} 1000 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=Mlb L=10 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l17 lab=db}
 C {devices/lab_pin.sym} 1260 0 0 0 {name=l18 lab=db}
-C {devices/lab_pin.sym} 1300 30 0 0 {name=l19 lab=VSS}
+C {devices/lab_pin.sym} 1300 30 0 0 {name=l19 lab=slb}
 C {devices/lab_pin.sym} 1300 0 0 0 {name=l20 lab=VSS}
-T {W/L 8/10: pair to Mla} 1320 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=Mna L=10 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W/L 16/10: pair to Mla} 1320 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=Mna L=10 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l21 lab=g0}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l22 lab=da}
-C {devices/lab_pin.sym} 1620 30 0 0 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 1620 30 0 0 {name=l23 lab=sna}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l24 lab=VSS}
-T {W/L 8/10: output sink} 1640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=Mnb L=10 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W/L 16/10: output sink, pair to Mla} 1640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=Mnb L=10 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l25 lab=pm}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l26 lab=db}
-C {devices/lab_pin.sym} 20 290 0 0 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} 20 290 0 0 {name=l27 lab=snb}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l28 lab=VSS}
-T {W/L 8/10: turns db to the PMOS side} 40 300 0 0 0.2 0.2 {}
+T {W/L 16/10: turns db to the PMOS side} 40 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 260 0 0 {name=Mpm L=16 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 290 0 0 {name=l29 lab=pm}
 C {devices/lab_pin.sym} 300 260 0 0 {name=l30 lab=pm}
@@ -145,3 +145,81 @@ C {devices/lab_pin.sym} 1600 1070 0 0 {name=l88 lab=VSS}
 C {devices/capa.sym} 0 1300 0 0 {name=Cw13 value=1f}
 C {devices/lab_pin.sym} 0 1270 0 0 {name=l89 lab=v7}
 C {devices/lab_pin.sym} 0 1330 0 0 {name=l90 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1560 0 0 {name=Min1b L=15 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l91 lab=tail}
+C {devices/lab_pin.sym} -20 1560 0 0 {name=l92 lab=rvi}
+C {devices/lab_pin.sym} 20 1590 0 0 {name=l93 lab=da}
+C {devices/lab_pin.sym} 20 1560 0 0 {name=l94 lab=VDDA}
+T {unit 2 of Min1} 40 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 1560 0 0 {name=Min2b L=15 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 340 1530 0 0 {name=l95 lab=tail}
+C {devices/lab_pin.sym} 300 1560 0 0 {name=l96 lab=vr}
+C {devices/lab_pin.sym} 340 1590 0 0 {name=l97 lab=db}
+C {devices/lab_pin.sym} 340 1560 0 0 {name=l98 lab=VDDA}
+T {unit 2 of Min2} 360 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 1560 0 0 {name=Min1c L=15 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 660 1530 0 0 {name=l99 lab=tail}
+C {devices/lab_pin.sym} 620 1560 0 0 {name=l100 lab=rvi}
+C {devices/lab_pin.sym} 660 1590 0 0 {name=l101 lab=da}
+C {devices/lab_pin.sym} 660 1560 0 0 {name=l102 lab=VDDA}
+T {unit 3 of Min1} 680 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 1560 0 0 {name=Min2c L=15 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 980 1530 0 0 {name=l103 lab=tail}
+C {devices/lab_pin.sym} 940 1560 0 0 {name=l104 lab=vr}
+C {devices/lab_pin.sym} 980 1590 0 0 {name=l105 lab=db}
+C {devices/lab_pin.sym} 980 1560 0 0 {name=l106 lab=VDDA}
+T {unit 3 of Min2} 1000 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 1560 0 0 {name=Mcg L=19 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1530 0 0 {name=l107 lab=VDDA}
+C {devices/lab_pin.sym} 1260 1560 0 0 {name=l108 lab=g0}
+C {devices/lab_pin.sym} 1300 1590 0 0 {name=l109 lab=VDDA}
+C {devices/lab_pin.sym} 1300 1560 0 0 {name=l110 lab=VDDA}
+T {W/L 40/19: g0 capacitance for 50 degrees at ss_cold, L off the 20 um bin edge} 1320 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 1560 0 0 {name=Rsla1 W=1.41 L=110 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 1530 0 0 {name=l111 lab=sla}
+C {devices/lab_pin.sym} 1600 1590 0 0 {name=l112 lab=sla_1}
+C {devices/lab_pin.sym} 1580 1560 0 0 {name=l113 lab=VSS}
+T {degeneration of Mla, 2 units} 1640 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1820 0 0 {name=Rsla2 W=1.41 L=110 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1790 0 0 {name=l114 lab=sla_1}
+C {devices/lab_pin.sym} 0 1850 0 0 {name=l115 lab=VSS}
+C {devices/lab_pin.sym} -20 1820 0 0 {name=l116 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 320 1820 0 0 {name=Rslb1 W=1.41 L=110 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 320 1790 0 0 {name=l117 lab=slb}
+C {devices/lab_pin.sym} 320 1850 0 0 {name=l118 lab=slb_1}
+C {devices/lab_pin.sym} 300 1820 0 0 {name=l119 lab=VSS}
+T {degeneration of Mlb, 2 units} 360 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 640 1820 0 0 {name=Rslb2 W=1.41 L=110 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 640 1790 0 0 {name=l120 lab=slb_1}
+C {devices/lab_pin.sym} 640 1850 0 0 {name=l121 lab=VSS}
+C {devices/lab_pin.sym} 620 1820 0 0 {name=l122 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 960 1820 0 0 {name=Rsna1 W=1.41 L=110 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 960 1790 0 0 {name=l123 lab=sna}
+C {devices/lab_pin.sym} 960 1850 0 0 {name=l124 lab=sna_1}
+C {devices/lab_pin.sym} 940 1820 0 0 {name=l125 lab=VSS}
+T {degeneration of Mna, 2 units} 1000 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1280 1820 0 0 {name=Rsna2 W=1.41 L=110 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1280 1790 0 0 {name=l126 lab=sna_1}
+C {devices/lab_pin.sym} 1280 1850 0 0 {name=l127 lab=VSS}
+C {devices/lab_pin.sym} 1260 1820 0 0 {name=l128 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1600 1820 0 0 {name=Rsnb1 W=1.41 L=110 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 1790 0 0 {name=l129 lab=snb}
+C {devices/lab_pin.sym} 1600 1850 0 0 {name=l130 lab=snb_1}
+C {devices/lab_pin.sym} 1580 1820 0 0 {name=l131 lab=VSS}
+T {degeneration of Mnb, 2 units} 1640 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2080 0 0 {name=Rsnb2 W=1.41 L=110 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 2050 0 0 {name=l132 lab=snb_1}
+C {devices/lab_pin.sym} 0 2110 0 0 {name=l133 lab=VSS}
+C {devices/lab_pin.sym} -20 2080 0 0 {name=l134 lab=VSS}
+C {devices/capa.sym} 320 2080 0 0 {name=Cw14 value=1f}
+C {devices/lab_pin.sym} 320 2050 0 0 {name=l135 lab=sla}
+C {devices/lab_pin.sym} 320 2110 0 0 {name=l136 lab=VSS}
+C {devices/capa.sym} 640 2080 0 0 {name=Cw15 value=1f}
+C {devices/lab_pin.sym} 640 2050 0 0 {name=l137 lab=slb}
+C {devices/lab_pin.sym} 640 2110 0 0 {name=l138 lab=VSS}
+C {devices/capa.sym} 960 2080 0 0 {name=Cw16 value=1f}
+C {devices/lab_pin.sym} 960 2050 0 0 {name=l139 lab=sna}
+C {devices/lab_pin.sym} 960 2110 0 0 {name=l140 lab=VSS}
+C {devices/capa.sym} 1280 2080 0 0 {name=Cw17 value=1f}
+C {devices/lab_pin.sym} 1280 2050 0 0 {name=l141 lab=snb}
+C {devices/lab_pin.sym} 1280 2110 0 0 {name=l142 lab=VSS}
