@@ -32,10 +32,11 @@ input at each toggle. VR, Vr1 and Vr2 are taps of one ladder on VREF, so f
 follows µn·Cox/C_MIM·VREF and holds no threshold voltage to first order.
 
 The figures of this datasheet come from transistor-level ngspice runs of
-`signoff run signoff/germu.toml` in CI, in which the five drawn cells
-(nmos_array, pmos_mirror, ota1, ota2 and i0_mirror) are simulated from their
-extracted layout and every other block from its schematic, unless a figure is marked as
-coming from the real-number model.
+`signoff run signoff/germu.toml` in the CI run of commit 089f0bc on a clean
+clone (SIGNOFF PASS), in which the five drawn cells (nmos_array, pmos_mirror,
+ota1, ota2 and i0_mirror) are simulated from their extracted layout and every
+other block from its schematic, unless a figure is marked as coming from the
+real-number model or names another run.
 
 2 Ports
 =======
@@ -92,47 +93,47 @@ five drawn cells extracted and every other block as schematic.
      - Source
    * - Frequency before trim, 27 C, 1.8 V, typical
      - 127.5 to 172.5 kHz
-     - 146.50 kHz
+     - 145.42 kHz
      - tt
      - extracted core, osc bench
    * - Frequency before trim, every corner
      - 75 to 300 kHz
-     - 112.69 to 183.19 kHz
+     - 111.88 to 181.87 kHz
      - ff_hot, ss_cold
      - extracted core, osc bench
    * - Spread from mismatch, σ/mean, 20 seeds
      - at most 2 %
-     - 2.11 % (missed)
+     - 1.39 %
      - tt
      - extracted core, osc bench
    * - Residual after trim, -40 to 125 C, 1.8 V
      - within ±1 %
-     - 0.0054, 0.0325, 0.0218 %
+     - 0.0136, 0.0445, 0.0210 %
      - tt, ss_cold, ff_hot
      - extracted core, trim bench
    * - Supply sensitivity, 1.62 to 1.98 V
      - at most 2 %/V
-     - 0.045, 0.437, 0.362 %/V
+     - 0.111, 0.599, 0.198 %/V
      - tt, ss_cold, ff_hot
      - extracted core, supply bench
    * - Enable to a period within 1 % of settled
      - at most 100 µs
-     - 44.2, 32.9, 51.7 µs
+     - 31.3, 37.4, 51.4 µs
      - tt, ss_cold, ff_hot
      - extracted core, osc bench
    * - Supply current, running
      - at most 60 µA
-     - 23.44 µA
+     - 23.27 µA
      - tt
      - extracted core, osc bench
    * - Power-down current, analog blocks
      - at most 0.5 µA
-     - 0.0205 µA
+     - 0.0210 µA
      - ff_hot
      - extracted core, pd bench
    * - Model agreement on frequency
      - within 1 %
-     - 0.145, 0.171, 0.264 %
+     - 0.131, 0.137, 0.215 %
      - tt, ss_cold, ff_hot
      - model against extracted core, model bench
 
@@ -145,10 +146,10 @@ Each feedback loop is shown stable with its real load by an AC injection
 ==========================================  ==========  =========================  ===========
 Parameter                                   Limit       tt, ss_cold, ff_hot        Unit
 ==========================================  ==========  =========================  ===========
-Phase margin, OA1 loop (R0 at VR)           at least 45 62.4, 66.1, 54.8           deg
-Phase margin, OA2 loop (core's own)         at least 45 93.4, 89.8, 97.3           deg
-Phase margin, reference loops (least)       at least 45 59.4, 58.1, 57.7           deg
-Core start-up from EN to 1 % of its current at most 50  23.6, 21.5, 25.3           µs
+Phase margin, OA1 loop (R0 at VR)           at least 45 61.9, 65.7, 54.4           deg
+Phase margin, OA2 loop (core's own)         at least 45 93.4, 89.8, 97.4           deg
+Phase margin, reference loops (least)       at least 45 59.5, 52.6, 57.6           deg
+Core start-up from EN to 1 % of its current at most 50  17.2, 25.5, 16.0           µs
 ==========================================  ==========  =========================  ===========
 
 4.3 Other figures
@@ -160,12 +161,13 @@ are measured.
 ===================================  =========================  ======  ==========
 Figure                               tt, ss_cold, ff_hot        Unit    Bench
 ===================================  =========================  ======  ==========
-Comparator delay t_d                 158, 124, 209              ns      osc
-t_d share of a half period           4.6, 4.5, 4.7              %       model
+Comparator delay t_d                 160, 124, 211              ns      osc
+t_d share of a half period           4.65, 4.51, 4.71           %       osc
 Charge shared at a toggle, δ/ΔV      1.90, 1.70, 2.08           %       model
 Ramp capacitance per capacitor       14.97, 16.78, 13.26        pF      model
+Precharge error at a toggle          0.008, 0.021, -0.001       mV      osc
 Half-period faults in ten periods    0, 0, 0                    count   osc
-Largest junction forward bias        -473 to -475               mV      osc
+Largest junction forward bias        -473.9 to -474.9           mV      osc
 ===================================  =========================  ======  ==========
 
 5 Operation
@@ -173,7 +175,7 @@ Largest junction forward bias        -473 to -475               mV      osc
 
 While EN is low every block is off, the ladder is open and the sequencer holds
 sel, pre_a and pre_b low. When EN rises, the reference and the core start
-within about 25 µs. A rising comparator output toggles sel, so MD moves to the
+within about 26 µs. A rising comparator output toggles sel, so MD moves to the
 other capacitor at once. A capacitor is precharged from the buffered Vr1 only
 while it has been unselected for D (about 150 ns), so the selected one is
 never precharged. A watchdog toggles sel again once every Tw (about 1 µs)
@@ -242,13 +244,14 @@ from -40 C to 125 C, with the run or calculation behind it.
        f. C_A and C_B match within 0.0075 % (σ, make mismatch), and the
        kit's MIM model has no temperature coefficient.
    * - Supply
-     - ±0.04 %
-     - 0.437 %/V at worst (supply bench, ss_cold) over ±0.09 V.
+     - ±0.05 %
+     - 0.599 %/V at worst (supply bench, ss_cold) over ±0.09 V.
    * - Fit residual
-     - ±0.033 %
+     - ±0.045 %
      - Largest residual of the transistors over the three corners (trim
-       bench, ss_cold). The model gives 0.08 to 0.11 % (make model-records),
-       which holds its own error in the shape of f(T) of up to 0.1 %.
+       bench, ss_cold). The model gives 0.10 to 0.11 % every 5 C (make
+       model-records), which holds its own error in the shape of f(T), since
+       it sits 0.09 to 0.25 % above the transistors over temperature.
    * - **Total**
      - **±0.11 %**
      - Linear sum of the rows.
@@ -259,8 +262,8 @@ from -40 C to 125 C, with the run or calculation behind it.
 The firmware applies the law at the temperature that the node's sensor
 reports, so the sensor's error adds the frequency's slope times that error.
 The specification gives the slope as 0.5 to 0.65 % per degree. The law's own
-slope |B|/T is 0.64 %/C at -40 C and 0.38 %/C at 125 C for B = -1.48 to -1.50
-(make model-records), so the worst temperature is -40 C, where it reaches
+slope |B|/T is 0.64 %/C at -40 C and 0.37 %/C at 125 C for B = -1.477 to
+-1.485 (make model-records), so the worst temperature is -40 C, where it reaches
 the top of the specification's range.
 
 The table gives the node-level accuracy at -40 C, the worst temperature, as
@@ -311,9 +314,9 @@ The table below gives the model against the transistors at each corner.
 =========  ==================  ==============  ===========  ==============
 Corner     Transistors (kHz)   Model (kHz)     Error (%)    Model wake (µs)
 =========  ==================  ==============  ===========  ==============
-tt         146.50              146.72          0.145        50.5
-ss_cold    183.19              183.50          0.171        35.4
-ff_hot     112.69              112.98          0.264        61.4
+tt         145.42              145.61          0.131        39.3
+ss_cold    181.87              182.12          0.137        39.4
+ff_hot     111.88              112.12          0.215        55.6
 =========  ==================  ==============  ===========  ==============
 
 9 Sequencer
@@ -326,15 +329,26 @@ capacitor is never precharged, that a precharge starts only after D and lasts
 to the next toggle, that a second comparator edge 20 to 140 ns after a toggle
 leaves the oscillator running, that the watchdog restarts a stuck comparator
 within Tw, and that EN low returns every output to its power-down value.
+A reset test holds EN low in every input combination and from a running
+state, on the RTL and on the kit-cell netlist, and counts any output that is
+unknown or off its power-down value.
+
+The script flow/flow_bench.tcl takes the RTL through the stock OpenROAD flow
+on sky130hd, with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+Liberty corners and a 5 % derate, and times the two 100 C views as well. The
+constraints time cmp and the watchdog as clocks of 10 ns, twice the rate of
+the closest decisions (a second cmp edge 20 ns after a toggle), since no
+clock of its own drives the register. The table gives the results of the CI
+run.
 
 ==================================  ========  =====================
 Figure                              Limit     Result
 ==================================  ========  =====================
 Failed checks of the testbench      0         0 of 11,114
 Unknown outputs after reset         0         0 (RTL and kit cells)
-Worst setup slack, routed           ≥ 0 ns    to come
-Worst hold slack, routed            ≥ 0 ns    to come
-Routing violations                  0         to come
+Worst setup slack, routed           ≥ 0 ns    0.361 ns
+Worst hold slack, routed            ≥ 0 ns    0.278 ns
+Routing violations                  0         0
 ==================================  ========  =====================
 
 10 Layout

@@ -305,16 +305,20 @@ its fix. Figures come from schematic simulations at the corner named.
 
 
 5.5 V-to-I offset, fourth attempt: V7 with more capacitance on g0
-   The sizes of section 5.4 were kept, and a 40/19 lvt gate capacitor from
-   g0 to VDDA (Mcg, length clear of the 20 um bin edge) was added for the
-   loop's phase margin. The reference loops then kept 52.5, 59.5 and 57.6
-   degrees at ss_cold, tt and ff_hot and 52.3 degrees at ss, -40 C, 1.98 V
-   (stab bench), I0 started from power-down in 8.7 to 8.8 us (block bench
-   ref_startup), and the pair's headroom at ff, 125 C, 1.62 V stayed at
+   The sizes of section 5.4 were kept, and the lvt gate capacitor on g0
+   (Mcg) grew from 20/20 to 40/19 for the loop's phase margin, its length
+   clear of the 20 um bin edge. 32/19 left 49.9 degrees at ss_cold, and
+   45/19 or 50/19 took I0's start-up past 9 us at tt. With 40/19 the V-to-I
+   loop kept 61.6, 52.4 and 68.0 degrees at tt, ss_cold and ff_hot and 52.3
+   degrees at ss, -40 C, 1.98 V (block bench ref_stab), I0 started from
+   power-down in 8.8, 8.7 and 7.1 us and in 9.6 us at ss, -40 C, 1.98 V
+   (block bench ref_startup), the offset sigma stayed at 0.97 mV over the
+   20 seeds, and the pair's headroom at ff, 125 C, 1.62 V stayed at
    0.056 V. In the whole circuit (osc bench, schematic with the four core
    cells extracted) the spread over the 20 seeds at tt fell from 2.11 % to
-   1.35 %, with f at 145.4 kHz, and the osc, pd, startup and stab benches
-   held every row at tt, ss_cold and ff_hot. This variant was landed.
+   1.35 %, and the osc, pd, startup and stab benches held every row at tt,
+   ss_cold and ff_hot. This variant was landed. In the CI run of commit
+   089f0bc, with the I0 mirror drawn as well, the spread was 1.39 %.
 
 6 Model and sequencer
 =====================

@@ -123,16 +123,16 @@ The table gives each failing case, its severity, the fix and the covering test.
      - Block bench ramp_cycle gave 6.6 to 8.6 mV. The model bench measures
        the step as a share of the step between the two capacitors (1.70 to
        2.08 % over the corners) and the model agrees with the whole circuit
-       within 0.15 to 0.26 %.
+       within 0.13 to 0.22 % (CI run of commit 089f0bc).
    * - DR11
      - CI time omits the 12 s model load of each run, the fault reruns and
        the trim's nine runs in series.
      - moderate
      - The trim runs its temperatures as three parallel workers.
      - CI prints the ngspice analysis time of each bench and its wall time:
-       make check took 3382 s on 8 cores in the CI run of commit 90bc7ca,
-       with 10,526 s of analysis in osc, 13,165 s in trim and 4,275 s in
-       supply. The trim's 27 transients run in CI, three at a time for each
+       make check took 3594 s on 8 cores in the CI run of commit 089f0bc,
+       with 10,323 s of analysis in osc, 11,388 s in trim, 3,147 s in supply
+       and 2,103 s in the model bench. The trim's 27 transients run in CI, three at a time for each
        corner. Case R3.3 holds the cost of one transient.
    * - R2.1
      - A Miller capacitor from the drain of M4 to the M2/M4 gates is positive
@@ -197,9 +197,11 @@ The table gives the cases found in the first cut, in the same form.
        the slowest corner's wake-up and twelve periods (design notes,
        section 4.4).
      - CI prints the analysis time of each oscillator run per simulated
-       microsecond: 1.6 to 3.1 s/us with eight runs at a time in the CI runs
-       of commits 90bc7ca and f340a10, 1.8 s/us at tt run alone. The target of 0.5 s/us
-       is not met (open).
+       microsecond: 1.9 to 3.0 s/us with eight runs at a time in the CI run
+       of commit 089f0bc, 1.8 s/us at tt run alone. A fourth attempt found
+       that ngspice forces trtol to 1 whenever XSPICE devices are present
+       (design notes, section 4.4). The target of 0.5 s/us is not met
+       (open).
    * - R3.4
      - CI summed log lines that the decks never printed, so every bench read
        0 s.
@@ -222,13 +224,13 @@ The table gives the cases found in the first cut, in the same form.
        block's share measured.
      - serious
      - Each block's share was measured over the same seeds (design notes,
-       section 5.1). Three attempts on the largest, the V-to-I offset, are
-       recorded (sections 5.2 to 5.4). The first two failed on margin,
-       start-up or headroom, and the third reached 0.97 mV at the block level
-       with 45.8 degrees left and was not run in the whole circuit, so no
-       size changed (open).
-     - Row spread_mismatch over all 20 samples: 2.11 % in the CI run of
-       commit 90bc7ca, against 2 % (open).
+       section 5.1). Four attempts on the largest, the V-to-I offset, are
+       recorded (sections 5.2 to 5.5). The first two failed on margin,
+       start-up or headroom, the third reached 0.97 mV at the block level
+       with 45.8 degrees left, and the fourth added gate capacitance on g0
+       for 52 degrees and was landed.
+     - Row spread_mismatch over all 20 samples: 1.39 % in the CI run of
+       commit 089f0bc, against 2 % (2.11 % before the fourth attempt).
    * - R3.7
      - Co-simulated logic read unknown values between the bridge thresholds,
        put ideal thresholds after the comparator, ran in seconds and never saw

@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] freq.tcl]
+source [file join [file dirname [info script]] trim.tcl]
 
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -237,47 +238,7 @@ proc model::log_poly {temp values degree} {
         }
         lappend right $sum
     }
-    return [solve $normal $right]
-}
-
-# Gaussian elimination with partial pivoting.
-proc model::solve {matrix vector} {
-    set size [llength $vector]
-    for {set column 0} {$column < $size} {incr column} {
-        set pivot $column
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
-                set pivot $row
-            }
-        }
-        if {abs([lindex $matrix $pivot $column]) < 1e-30} {
-            error "the temperatures do not fix the law"
-        }
-        if {$pivot != $column} {
-            set swap [lindex $matrix $column]
-            lset matrix $column [lindex $matrix $pivot]
-            lset matrix $pivot $swap
-            set swap [lindex $vector $column]
-            lset vector $column [lindex $vector $pivot]
-            lset vector $pivot $swap
-        }
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
-            for {set k $column} {$k < $size} {incr k} {
-                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
-            }
-            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
-        }
-    }
-    set result [lrepeat $size 0.0]
-    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $vector $row]
-        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
-            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
-        }
-        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
-    }
-    return $result
+    return [trim::solve $normal $right]
 }
 
 # The ramp rate follows the mean current over the tap difference.

@@ -21,6 +21,7 @@ plot ss u 1:2 w lp pt 7 t 'ss', tt u 1:2 w lp pt 7 t 'tt', ff u 1:2 w lp pt 7 t 
 set ylabel "%"
 set title "Residual after trim"
 set yrange [-0.1:0.1]
+set key bottom right
 plot ss u 1:(100*($2/$3-1)) w lp pt 7 t 'ss', tt u 1:(100*($2/$3-1)) w lp pt 7 t 'tt', \
      ff u 1:(100*($2/$3-1)) w lp pt 7 t 'ff'
 unset multiplot

@@ -9,6 +9,7 @@ set multiplot layout 2,1
 set xrange [0:70]
 set lmargin 10
 set grid
+set key bottom right
 unset xlabel
 
 set ylabel "V"

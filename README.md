@@ -40,54 +40,60 @@ follows µn·Cox/C_MIM and holds no threshold voltage to first order.
 ## 2 Results
 
 The table below is spec/table.md of `signoff run signoff/germu.toml` in a run
-of `.ci/run` on a clean clone of commit 90bc7ca with an empty HOME, made on
-2026-12-21. It ended SIGNOFF OPEN, with every failing row listed in
-`signoff/pending`, and each drawn core cell's own configuration ended SIGNOFF
-PASS (DRC, LVS, extraction and its row). The four drawn cells (nmos_array,
-pmos_mirror, ota1 and ota2) were simulated from their extracted layout in every
-bench, and every other block from its schematic, so signoff labels each
-figure "on the schematic". Every row ran at tt, ss_cold and ff_hot, and the
-spread over 20 fixed seeds at tt. A second run of `.ci/run` on commit f340a10,
-which adds run statistics to two decks and reorganises two layout scripts
-whose output is unchanged, gave the same table and verdicts in 3236 s of
-`make check`. The commits after it change documents and open items only.
+of `.ci/run` on a clean clone of commit 089f0bc with an empty HOME, made on
+2026-12-21. It ended SIGNOFF PASS, and so did the configuration of each drawn
+cell (DRC, LVS, extraction and its row). The five drawn cells (nmos_array,
+pmos_mirror, ota1, ota2 and i0_mirror) were simulated from their extracted
+layout in every bench, and every other block from its schematic, so signoff
+labels each figure "on the schematic". Every row ran at tt, ss_cold and
+ff_hot, and the spread over 20 fixed seeds at tt. The rows of the model bench
+compare the real-number model with a whole-circuit transient at each corner.
+`make check` took 3594 s of wall time on 8 cores, against the 30 minutes
+aimed at, which stays open in `signoff/pending` with the other figures of the
+plan that are not met. The commits after it change documents and records
+only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Frequency before trim at 27 C, 1.8 V, typical; signed off with the core extracted | at least 127.5, at most 172.5 | 146.5 | kHz | tt | 146.5 | 146.5 | met on the schematic |
-| Frequency before trim at every corner, within the trim range | at least 75, at most 300 | 112.69 | kHz | ff_hot | 112.69 | 183.19 | met on the schematic |
-| Mismatch spread before trim at 27 C over 20 fixed seeds, sigma/mean; 3 sigma within 6 % | at most 0.02 | 0.021095 |  | tt, sigma/mean of 20 samples | 0.021095 | 0.021095 | missed on the schematic |
-| Residual after two-point trim and batch polynomial, -40 to 125 C at seven temperatures, exact temperature | at most 1 | 0.0325 | % | ss_cold vdd=1.8 | 0.0054 | 0.0325 | met on the schematic |
-| Residual after trim, stretch target | at most 0.5 | 0.0325 | % | ss_cold vdd=1.8 | 0.0054 | 0.0325 | met on the schematic (stretch) |
-| Frequency change from 1.62 to 1.98 V; signed off with the core extracted | at most 2 | 0.4373 | %/V | ss_cold | 0.0447 | 0.4373 | met on the schematic |
-| Enable to the first period within 1 % of the settled period | at most 100 | 51.712 | us | ff_hot | 32.907 | 51.712 | met on the schematic |
-| Wake-up, stretch target | at most 30 | 51.712 | us | ff_hot | 32.907 | 51.712 | missed on the schematic (stretch) |
-| Supply current while running, VDDA, VDDD and VREF together | at most 60 | 23.443 | uA | tt | 23.443 | 23.443 | met on the schematic |
-| Power-down current of the analog blocks, VDDA and VREF together | at most 0.5 | 0.020479 | uA | ff_hot | 0.020479 | 0.020479 | met on the schematic |
-| Self-biased core from enable to within 1 % of its settled current | at most 50 | 25.338 | us | ff_hot | 21.472 | 25.338 | met on the schematic |
-| Phase margin of the loop that holds R0 at VR | at least 45 | 54.787 | deg | ff_hot | 54.787 | 66.129 | met on the schematic |
-| Phase margin of the low-voltage mirror servo, the core's own loop | at least 45 | 89.809 | deg | ss_cold | 89.809 | 97.284 | met on the schematic |
-| Least phase margin of the reference block's loops (V-to-I and Vr1 buffer) | at least 45 | 57.681 | deg | ff_hot | 57.681 | 59.416 | met on the schematic |
-| Real-number model against the transistors on frequency | at most 1 |  | % |  |  |  | not measured |
-| Failed checks in the sequencer's self-checking bench | at most 0 |  |  |  |  |  | not measured |
-| Outputs left unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed sequencer, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed sequencer, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Detailed-routing violations and unrouted nets of the sequencer | at most 0 |  |  |  |  |  | not measured |
+| Frequency before trim at 27 C, 1.8 V, typical; signed off with the core extracted | at least 127.5, at most 172.5 | 145.42 | kHz | tt | 145.42 | 145.42 | met on the schematic |
+| Frequency before trim at every corner, within the trim range | at least 75, at most 300 | 111.88 | kHz | ff_hot | 111.88 | 181.87 | met on the schematic |
+| Mismatch spread before trim at 27 C over 20 fixed seeds, sigma/mean; 3 sigma within 6 % | at most 0.02 | 0.01394 |  | tt, sigma/mean of 20 samples | 0.01394 | 0.01394 | met on the schematic |
+| Residual after two-point trim and batch polynomial, -40 to 125 C at seven temperatures, exact temperature | at most 1 | 0.0445 | % | ss_cold vdd=1.8 | 0.0136 | 0.0445 | met on the schematic |
+| Residual after trim, stretch target | at most 0.5 | 0.0445 | % | ss_cold vdd=1.8 | 0.0136 | 0.0445 | met on the schematic (stretch) |
+| Frequency change from 1.62 to 1.98 V; signed off with the core extracted | at most 2 | 0.5991 | %/V | ss_cold | 0.1108 | 0.5991 | met on the schematic |
+| Enable to the first period within 1 % of the settled period | at most 100 | 51.362 | us | ff_hot | 31.287 | 51.362 | met on the schematic |
+| Wake-up, stretch target | at most 30 | 51.362 | us | ff_hot | 31.287 | 51.362 | missed on the schematic (stretch) |
+| Supply current while running, VDDA, VDDD and VREF together | at most 60 | 23.274 | uA | tt | 23.274 | 23.274 | met on the schematic |
+| Power-down current of the analog blocks, VDDA and VREF together | at most 0.5 | 0.020953 | uA | ff_hot | 0.020953 | 0.020953 | met on the schematic |
+| Self-biased core from enable to within 1 % of its settled current | at most 50 | 25.547 | us | ss_cold | 15.996 | 25.547 | met on the schematic |
+| Phase margin of the loop that holds R0 at VR | at least 45 | 54.428 | deg | ff_hot | 54.428 | 65.735 | met on the schematic |
+| Phase margin of the low-voltage mirror servo, the core's own loop | at least 45 | 89.836 | deg | ss_cold | 89.836 | 97.378 | met on the schematic |
+| Least phase margin of the reference block's loops (V-to-I and Vr1 buffer) | at least 45 | 52.573 | deg | ss_cold | 52.573 | 59.491 | met on the schematic |
+| Real-number model against the transistors on frequency | at most 1 | 0.2153 | % | ff_hot | 0.1312 | 0.2153 | met on the schematic |
+| Failed checks in the sequencer's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs left unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | 0.3613 | ns | tt | 0.3613 | 0.3613 | met |
+| Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | 0.2777 | ns | tt | 0.2777 | 0.2777 | met |
+| Detailed-routing violations and unrouted nets of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Overshoot of I1 beyond 5 % after a 1 % step of I0, 1 if it rings | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Settling of I1 to 0.1 % after a 1 % step of I0 | at most 50 | 27.755 | us | ff_hot | 17.967 | 27.755 | met on the schematic |
 | Half periods of the ten measured periods more than 0.2 % from their capacitor's median, oscillator bench | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Half-period faults of the runs at 1.62 V and 1.98 V | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Half-period faults of the nine trim temperatures | at most 0 | 0 |  | tt vdd=1.8 | 0 | 0 | met on the schematic |
-| Largest forward bias of a junction on ca, cb, vc or vr1b over the measured periods | at most 100 | -473.82 | mV | ff_hot | -474.75 | -473.82 | met on the schematic |
-| Largest junction forward bias at 1.62 V and 1.98 V | at most 100 | -473.75 | mV | tt | -474.75 | -473.75 | met on the schematic |
-| Largest junction forward bias over the nine trim temperatures | at most 100 | -470.9 | mV | ff_hot vdd=1.8 | -475.06 | -470.9 | met on the schematic |
+| Largest forward bias of a junction on ca, cb, vc or vr1b over the measured periods | at most 100 | -473.88 | mV | ff_hot | -474.85 | -473.88 | met on the schematic |
+| Largest junction forward bias at 1.62 V and 1.98 V | at most 100 | -473.79 | mV | tt | -474.83 | -473.79 | met on the schematic |
+| Largest junction forward bias over the nine trim temperatures | at most 100 | -471.01 | mV | ff_hot vdd=1.8 | -475.14 | -471.01 | met on the schematic |
+| Frequency of the real-number model at 27 C, 1.8 V, typical | at least 127.5, at most 172.5 | 145.61 | kHz | tt | 145.61 | 145.61 | met on the schematic |
 
-The residual after trim was 0.0054 % at tt (where the batch polynomial was
-fitted, so no test of it), 0.0325 % at ss_cold and 0.0218 % at ff_hot, with
-B = -1.485, -1.480 and -1.489. The supply sensitivity was 0.045, 0.437 and
-0.362 %/V. No whole-circuit run had a half-period fault, and every junction
-on the timing nodes stayed reverse biased by at least 470 mV.
+The residual after trim was 0.0136 % at tt (the corner at which the batch
+polynomial was fitted, on an earlier revision of the V-to-I stage), 0.0445 %
+at ss_cold and 0.0210 % at ff_hot, with B = -1.481, -1.476
+and -1.484. The supply sensitivity was 0.111, 0.599 and 0.198 %/V. No
+whole-circuit run had a half-period fault, and every junction on the timing
+nodes stayed reverse biased by at least 470 mV. The sequencer met its
+testbench (0 failed checks), its reset test in both views, and the stock
+OpenROAD flow with 0.361 ns of setup slack, 0.278 ns of hold slack and no
+routing violation.
 
 ![One period at tt](doc/osc_period.png)
 
@@ -98,8 +104,7 @@ on the timing nodes stayed reverse biased by at least 470 mV.
 The first two plots are made by `make plots` from the runs of the osc and
 trim benches of `make check`. The third shows the five drawn cells
 (nmos_array, pmos_mirror, ota2, ota1 and i0_mirror) as their Magic scripts
-draw them.
-The datasheet (doc/datasheet.rst) gives every figure with its corner, its
+draw them. The datasheet (doc/datasheet.rst) gives every figure with its corner, its
 source and its run, the error budget and the node-level accuracy.
 
 ## 3 Use
