@@ -225,12 +225,13 @@ from -40 C to 125 C, with the run or calculation behind it.
      - After trim
      - Run or calculation
    * - Mirror mismatch and offsets
-     - ±0.035 %
-     - Before trim the reference gives 2.26 % of f (σ) and the core 0.92 %
-       (make mismatch). Trimmed alone over 20 seeds, the model's largest
-       residual ranges from 0.080 to 0.141 % against 0.108 % without
-       mismatch (make model-mismatch, doc/model_mismatch_record.txt), so
-       mismatch moves it by at most 0.033 %.
+     - ±0.055 %
+     - Before trim the spread is 1.39 % of f (σ, osc bench over 20 seeds),
+       and the core's share 0.92 % (make mismatch). Trimmed alone over the
+       20 seeds, the model's largest residual ranges from 0.067 to 0.157 %
+       against 0.104 % without mismatch (make model-mismatch,
+       doc/model_mismatch_record.txt), so mismatch moves it by at most
+       0.053 %.
    * - Comparator offset drift and delay
      - in the rows above and below
      - t_d falls from 4.68 % of the half period at -40 C to 4.49 % at 125 C
@@ -253,7 +254,7 @@ from -40 C to 125 C, with the run or calculation behind it.
        model-records), which holds its own error in the shape of f(T), since
        it sits 0.09 to 0.25 % above the transistors over temperature.
    * - **Total**
-     - **±0.11 %**
+     - **±0.15 %**
      - Linear sum of the rows.
 
 7.2 Node-level accuracy
@@ -267,19 +268,19 @@ slope |B|/T is 0.64 %/C at -40 C and 0.37 %/C at 125 C for B = -1.477 to
 the top of the specification's range.
 
 The table gives the node-level accuracy at -40 C, the worst temperature, as
-the budget's ±0.11 % plus 0.65 %/C times the sensor's error.
+the budget's ±0.15 % plus 0.65 %/C times the sensor's error.
 
 ==================  ==================
 Sensor error (C)    Node accuracy (%)
 ==================  ==================
-±0.25               ±0.27
-±0.5                ±0.44
-±1.0                ±0.76
-±1.5                ±1.09
+±0.25               ±0.31
+±0.5                ±0.48
+±1.0                ±0.80
+±1.5                ±1.13
 ==================  ==================
 
-A sensor accurate to ±1.0 C keeps the node within ±0.76 %, and the node stays
-within ±1 % for a sensor error of up to ±1.37 C.
+A sensor accurate to ±1.0 C keeps the node within ±0.80 %, and the node stays
+within ±1 % for a sensor error of up to ±1.3 C.
 
 8 Real-number model
 ===================

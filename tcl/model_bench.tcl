@@ -97,15 +97,17 @@ lassign [model::log_poly $temp [dict map {delay_temp figures} $ramps {dict get $
     delay_exponent delay_curvature
 set cold [dict get $bias [lindex $law_temps 0]]
 set hot  [dict get $bias [lindex $law_temps end]]
+set span [expr {[lindex $law_temps end] - [lindex $law_temps 0]}]
 set share_cold [dict get $ramps [lindex $delay_temps 0] share]
 set share_hot  [dict get $ramps [lindex $delay_temps end] share]
+set share_span [expr {[lindex $delay_temps end] - [lindex $delay_temps 0]}]
 set parameters [dict create \
     T_CORNER    $temp \
     VDD_CORNER  $vdd \
     V1          [dict get $corner_bias v1] \
     V2          [dict get $corner_bias v2] \
-    V1_TC       [expr {([dict get $hot v1] - [dict get $cold v1]) / 165.0}] \
-    V2_TC       [expr {([dict get $hot v2] - [dict get $cold v2]) / 165.0}] \
+    V1_TC       [expr {([dict get $hot v1] - [dict get $cold v1]) / $span}] \
+    V2_TC       [expr {([dict get $hot v2] - [dict get $cold v2]) / $span}] \
     I_TOP       [dict get $corner_bias i_top] \
     I_BOTTOM    [dict get $corner_bias i_bottom] \
     I_EXP       $current_exponent \
@@ -114,7 +116,7 @@ set parameters [dict create \
     SUPPLY_COEF [model::supply_coefficient $corner_bias $supply_bias $vdd $other_vdd] \
     C_RAMP      [dict get $ramp capacitance] \
     SHARE       [dict get $ramp share] \
-    SHARE_TC    [expr {($share_hot - $share_cold) / 165.0 / [dict get $ramp share]}] \
+    SHARE_TC    [expr {($share_hot - $share_cold) / $share_span / [dict get $ramp share]}] \
     T_D         [dict get $ramp delay] \
     TD_EXP      $delay_exponent \
     TD_CURV     $delay_curvature \
