@@ -143,14 +143,14 @@ five drawn cells extracted and every other block as schematic.
 Each feedback loop is shown stable with its real load by an AC injection
 (stab bench), and the self-biased core is shown to start from power-down.
 
-==========================================  ==========  =========================  ===========
-Parameter                                   Limit       tt, ss_cold, ff_hot        Unit
-==========================================  ==========  =========================  ===========
-Phase margin, OA1 loop (R0 at VR)           at least 45 61.9, 65.7, 54.4           deg
-Phase margin, OA2 loop (core's own)         at least 45 93.4, 89.8, 97.4           deg
-Phase margin, reference loops (least)       at least 45 59.5, 52.6, 57.6           deg
-Core start-up from EN to 1 % of its current at most 50  17.2, 25.5, 16.0           µs
-==========================================  ==========  =========================  ===========
+=============================================  ===========  ===================  ====
+Parameter                                      Limit        tt, ss_cold, ff_hot  Unit
+=============================================  ===========  ===================  ====
+Phase margin, OA1 loop (R0 at VR)              at least 45  61.9, 65.7, 54.4     deg
+Phase margin, OA2 loop (core's own)            at least 45  93.4, 89.8, 97.4     deg
+Phase margin, reference loops (least)          at least 45  59.5, 52.6, 57.6     deg
+Core start-up from EN to 1 % of its current    at most 50   17.2, 25.5, 16.0     µs
+=============================================  ===========  ===================  ====
 
 4.3 Other figures
 -----------------
@@ -263,7 +263,7 @@ from -40 C to 125 C, with the run or calculation behind it.
 The firmware applies the law at the temperature that the node's sensor
 reports, so the sensor's error adds the frequency's slope times that error.
 The specification gives the slope as 0.5 to 0.65 % per degree. The law's own
-slope |B|/T is 0.64 %/C at -40 C and 0.37 %/C at 125 C for B = -1.477 to
+slope ``|B|/T`` is 0.64 %/C at -40 C and 0.37 %/C at 125 C for B = -1.477 to
 -1.485 (make model-records), so the worst temperature is -40 C, where it reaches
 the top of the specification's range.
 
