@@ -50,8 +50,10 @@ ff_hot, and the spread over 20 fixed seeds at tt. The rows of the model bench
 compare the real-number model with a whole-circuit transient at each corner.
 `make check` took 3594 s of wall time on 8 cores, against the 30 minutes
 aimed at, which stays open in `signoff/pending` with the other figures of the
-plan that are not met. The commits after it change documents and records
-only.
+plan that are not met. A second run of `.ci/run` on commit 127da48, which
+reuses the trim's solver in the model bench and changes documents and
+records, gave the same table and verdicts in 3265 s of `make check`. The commits
+after it change documents only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
