@@ -83,12 +83,8 @@ draw::rect nwell [expr {$ring_left - 0.6}] [expr {$ring_bottom - 0.6}] \
     [expr {$ring_right + 0.6}] $well_top
 draw::ring nsub $ring_left $ring_bottom $ring_right $ring_top
 
-# One tap in every row gap keeps each unit's surroundings alike and every
-# diffusion within the latch-up distance of a tap.
-for {set row 0} {$row < $row_count} {incr row} {
-    set y [expr {($row + 0.5) * $pitch_y}]
-    draw::tap nsub $ring_left $y $ring_right $y
-}
+# row taps
+draw::row_taps nsub $ring_left $ring_right $pitch_y $row_count
 
 # ------------------------------------------------------------------------------
 # Mirror rows
@@ -104,24 +100,11 @@ foreach entry $rows {
     set stub_top       [expr {$y + $contact_y + 1.0}]
 
     # units and dummies
-    for {set column 0} {$column < 4} {incr column} {
-        if {$units eq "" || $column == 0 || $column == 3} {
-            set name dummy_${row}_$column
-        } else {
-            set name [lindex $units [expr {$column - 1}]]
-        }
-        draw::device $name $lvt [expr {$column * $pitch_x}] $y {*}$unit
-    }
-
-    # dummies tied to the ring: gate, source and drain
-    if {$units eq ""} {
-        draw::rect m1 $ring_left $contact_bottom $ring_right [expr {$y + $gate_top}]
+    if {![draw::unit_row $row $units 4 $lvt $y $unit $pitch_x $ring_left $ring_right \
+            $contact_bottom $contact_outer [expr {$y + $gate_top}]]} {
         incr row
         continue
     }
-    draw::rect m1 $ring_left $contact_bottom $contact_outer [expr {$y + $gate_top}]
-    draw::rect m1 [expr {$column_3 - $contact_outer}] $contact_bottom \
-        $ring_right [expr {$y + $gate_top}]
 
     # series link and gate link
     draw::rect m1 [expr {$column_1 + $contact_inner}] $contact_bottom \

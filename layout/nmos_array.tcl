@@ -67,12 +67,8 @@ set ring_bottom -1.91
 set ring_top    [expr {($row_count - 1) * $pitch_y + 1.91}]
 draw::ring psub $ring_left $ring_bottom $ring_right $ring_top
 
-# One tap in every row gap keeps each unit's surroundings alike and every
-# diffusion within the latch-up distance of a tap.
-for {set row 0} {$row < $row_count - 1} {incr row} {
-    set y [expr {($row + 0.5) * $pitch_y}]
-    draw::tap psub $ring_left $y $ring_right $y
-}
+# row taps
+draw::row_taps psub $ring_left $ring_right $pitch_y [expr {$row_count - 1}]
 
 # ------------------------------------------------------------------------------
 # Rows
@@ -86,7 +82,8 @@ foreach entry $rows {
     set contact_top    [expr {$y + $diff_top}]
 
     # units and dummies
-    if {![draw::unit_row $row $stack sky130_fd_pr__nfet_01v8 $y $unit $pitch_x $ring_left $ring_right \
+    if {![draw::unit_row $row [draw::stack_units $stack] 5 sky130_fd_pr__nfet_01v8 \
+            $y $unit $pitch_x $ring_left $ring_right \
             $contact_bottom $contact_outer [expr {$y + $gate_top}]]} {
         incr row
         continue

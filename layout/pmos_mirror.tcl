@@ -68,12 +68,8 @@ draw::rect nwell [expr {$ring_left - 0.6}] [expr {$ring_bottom - 0.6}] \
     [expr {$ring_right + 0.6}] [expr {$ring_top + 0.6}]
 draw::ring nsub $ring_left $ring_bottom $ring_right $ring_top
 
-# One tap in every row gap keeps each unit's surroundings alike and every
-# diffusion within the latch-up distance of a tap.
-for {set row 0} {$row < $row_count} {incr row} {
-    set y [expr {($row + 0.5) * $pitch_y}]
-    draw::tap nsub $ring_left $y $ring_right $y
-}
+# row taps
+draw::row_taps nsub $ring_left $ring_right $pitch_y $row_count
 
 # ------------------------------------------------------------------------------
 # Mirror rows
@@ -89,7 +85,8 @@ foreach entry $rows {
     set stub_top       [expr {$y + $contact_y + 1.0}]
 
     # units and dummies
-    if {![draw::unit_row $row $stack sky130_fd_pr__pfet_01v8_lvt $y $unit $pitch_x $ring_left $ring_right \
+    if {![draw::unit_row $row [draw::stack_units $stack] 5 sky130_fd_pr__pfet_01v8_lvt \
+            $y $unit $pitch_x $ring_left $ring_right \
             $contact_bottom $contact_outer [expr {$y + $gate_top}]]} {
         incr row
         continue

@@ -4,6 +4,7 @@
 
 source [file join [file dirname [info script]] freq.tcl]
 source [file join [file dirname [info script]] trim.tcl]
+source [file join [file dirname [info script]] deck.tcl]
 
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -17,9 +18,8 @@ proc model::temp_tag {name temp} {
 # Block decks
 # ==============================================================================
 
-# The corner's header and cells go ahead of the template, with temperature,
-# supply and the template's own parameters after the header so that they
-# override the corner's. Waveform files get the run's tag in front.
+# The template follows the corner's head (deck::head) with its own
+# parameters. Waveform files get the run's tag in front.
 proc model::block_deck {tag template temp vdd parameters} {
     variable root
     set folder $::env(SIGNOFF_DIR)
@@ -36,14 +36,7 @@ proc model::block_deck {tag template temp vdd parameters} {
 
     set deck [file join $folder $tag.sp]
     set channel [open $deck w]
-    puts $channel "Germu model bench $tag at $temp C, $vdd V"
-    puts $channel ".include $::env(SIGNOFF_HEADER)"
-    puts $channel ".temp $temp"
-    puts $channel ".param vdd=$vdd"
-    dict for {name value} $parameters {
-        puts $channel ".param $name=$value"
-    }
-    puts $channel ".include $::env(SIGNOFF_NETLIST)"
+    deck::head $channel "Germu model bench $tag at $temp C, $vdd V" $temp $vdd $parameters
     puts $channel [join $body \n]
     close $channel
     return $deck
@@ -218,27 +211,7 @@ proc model::log_poly {temp values degree} {
     if {[llength $rows] < $degree} {
         error "a law of degree $degree needs $degree temperatures besides $temp C"
     }
-
-    # normal equations
-    set normal {}
-    set right {}
-    for {set i 0} {$i < $degree} {incr i} {
-        set line {}
-        for {set j 0} {$j < $degree} {incr j} {
-            set sum 0.0
-            foreach row $rows {
-                set sum [expr {$sum + [lindex $row $i] * [lindex $row $j]}]
-            }
-            lappend line $sum
-        }
-        lappend normal $line
-        set sum 0.0
-        foreach row $rows target $targets {
-            set sum [expr {$sum + [lindex $row $i] * $target}]
-        }
-        lappend right $sum
-    }
-    return [trim::solve $normal $right]
+    return [trim::least_squares $rows $targets]
 }
 
 # The ramp rate follows the mean current over the tap difference.

@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] record.tcl]
+source [file join [file dirname [info script]] deck.tcl]
 
 namespace eval runs {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -17,10 +18,9 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 }
 
 # deck of one run
-# The oscillator bench is reused with the corner's header and cells ahead of
-# it. Temperature and supply follow the header, so that they override the
-# corner's. The co-simulated logic is written in with the project's path,
-# because signoff does not read the decks that a command writes.
+# The oscillator bench is reused after the corner's head (deck::head). The
+# co-simulated logic is written in with the project's path, because signoff
+# does not read the decks that a command writes.
 proc runs::write_deck {tag temp vdd stop_time} {
     variable root
     variable saved
@@ -61,11 +61,7 @@ proc runs::write_deck {tag temp vdd stop_time} {
 
     set deck [file join $folder $tag.sp]
     set channel [open $deck w]
-    puts $channel "Germu whole-oscillator run $tag at $temp C, $vdd V"
-    puts $channel ".include $::env(SIGNOFF_HEADER)"
-    puts $channel ".temp $temp"
-    puts $channel ".param vdd=$vdd"
-    puts $channel ".include $::env(SIGNOFF_NETLIST)"
+    deck::head $channel "Germu whole-oscillator run $tag at $temp C, $vdd V" $temp $vdd
     puts $channel [join $body \n]
     puts $channel ".save [join [lmap node $saved {format v(%s) $node}] { }]"
     puts $channel ".tran 100n $stop_time"

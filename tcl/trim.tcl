@@ -55,24 +55,40 @@ proc trim::fit_poly {temps ratios order} {
         error "[llength $temps] points can't fit a polynomial of order $order"
     }
 
-    # normal equations
+    set rows {}
+    foreach temp $temps {
+        set x [expr {($temp - $poly_center) / $poly_scale}]
+        set row {}
+        for {set power 0} {$power < $size} {incr power} {
+            lappend row [expr {pow($x, $power)}]
+        }
+        lappend rows $row
+    }
+    return [least_squares $rows $ratios]
+}
+
+# Least squares: the coefficients c that minimise the sum over the rows of
+# (row . c - target)^2, through the normal equations.
+proc trim::least_squares {rows targets} {
+    if {[llength $rows] != [llength $targets]} {
+        error "[llength $rows] rows against [llength $targets] targets"
+    }
+    set size [llength [lindex $rows 0]]
     set matrix {}
     set vector {}
-    for {set row 0} {$row < $size} {incr row} {
+    for {set i 0} {$i < $size} {incr i} {
         set line {}
-        for {set column 0} {$column < $size} {incr column} {
+        for {set j 0} {$j < $size} {incr j} {
             set sum 0.0
-            foreach temp $temps {
-                set x [expr {($temp - $poly_center) / $poly_scale}]
-                set sum [expr {$sum + pow($x, $row + $column)}]
+            foreach row $rows {
+                set sum [expr {$sum + [lindex $row $i] * [lindex $row $j]}]
             }
             lappend line $sum
         }
         lappend matrix $line
         set sum 0.0
-        foreach temp $temps ratio $ratios {
-            set x [expr {($temp - $poly_center) / $poly_scale}]
-            set sum [expr {$sum + $ratio * pow($x, $row)}]
+        foreach row $rows target $targets {
+            set sum [expr {$sum + [lindex $row $i] * $target}]
         }
         lappend vector $sum
     }

@@ -61,6 +61,21 @@ test trim-poly-value {Q is evaluated at (T - 27) / 100} -body {
     expr {abs([trim::poly_value {1.0 0.01} 127] - 1.01) < 1e-12}
 } -result 1
 
+test trim-least-squares-line {the least-squares line through scattered points} -body {
+    # y = 1 + 2 x with +-0.1 about it, orthogonal to 1 and x: the fit keeps 1
+    # and 2, and swapping the
+    # columns swaps the coefficients
+    set rows {{1 0} {1 1} {1 2} {1 3}}
+    lassign [trim::least_squares $rows {1.1 2.9 4.9 7.1}] offset slope
+    lassign [trim::least_squares [lmap row $rows {lreverse $row}] {1.1 2.9 4.9 7.1}] slope2 offset2
+    expr {abs($offset - 1.0) < 1e-9 && abs($slope - 2.0) < 1e-9
+          && abs($offset2 - 1.0) < 1e-9 && abs($slope2 - 2.0) < 1e-9}
+} -result 1
+
+test trim-least-squares-lengths {rows and targets of different counts fail} -body {
+    trim::least_squares {{1 0} {1 1}} {1.0}
+} -returnCodes error -match glob -result {*against*}
+
 test trim-poly-too-few {too few points for the order fail} -body {
     trim::fit_poly {-27 105} {1.0 1.0} 4
 } -returnCodes error -match glob -result {*can't fit*}

@@ -74,29 +74,51 @@ proc draw::device {name model x y args} {
 # ------------------------------------------------------------------------------
 
 # Via between two metals at x y, with square pads on both.
-# One row of a unit array: a stack's three units between two dummies, or five
-# dummies where the stack is "". The dummies at the ends are tied to the ring
-# on metal 1, gate, source and drain together, and a row of dummies is tied
-# across. Returns 1 for a row that holds a stack.
-proc draw::unit_row {row stack model y unit pitch_x ring_left ring_right
+# One tap halfway across each of GAPS row gaps from the first row up, so
+# that every unit has the same surroundings and every diffusion is within
+# the latch-up distance of a tap.
+proc draw::row_taps {type x1 x2 pitch_y gaps} {
+    for {set gap 0} {$gap < $gaps} {incr gap} {
+        set y [expr {($gap + 0.5) * $pitch_y}]
+        tap $type $x1 $y $x2 $y
+    }
+}
+
+# One row of a unit array: its units between two dummies, or only dummies
+# where the row has no units, COLUMNS devices in all. The dummies at the ends
+# are tied to the ring on metal 1, gate, source and drain together, and a row
+# of dummies is tied across. Returns 1 for a row that holds units.
+proc draw::unit_row {row units columns model y unit pitch_x ring_left ring_right
         contact_bottom contact_outer gate_top} {
-    for {set column 0} {$column < 5} {incr column} {
+    if {[llength $units] > 0 && [llength $units] != $columns - 2} {
+        error "row $row holds [llength $units] units in $columns columns"
+    }
+    for {set column 0} {$column < $columns} {incr column} {
         set x [expr {$column * $pitch_x}]
-        if {$stack eq "" || $column == 0 || $column == 4} {
+        if {[llength $units] == 0 || $column == 0 || $column == $columns - 1} {
             set name dummy_${row}_$column
         } else {
-            set name $stack[string index "abc" [expr {$column - 1}]]
+            set name [lindex $units [expr {$column - 1}]]
         }
         device $name $model $x $y {*}$unit
     }
-    if {$stack eq ""} {
+    if {[llength $units] == 0} {
         rect m1 $ring_left $contact_bottom $ring_right $gate_top
         return 0
     }
     rect m1 $ring_left $contact_bottom $contact_outer $gate_top
-    set x [expr {4 * $pitch_x}]
+    set x [expr {($columns - 1) * $pitch_x}]
     rect m1 [expr {$x - $contact_outer}] $contact_bottom $ring_right $gate_top
     return 1
+}
+
+# The three units of a series stack, named after it: XM4u1 gives XM4u1a,
+# XM4u1b and XM4u1c. An empty name gives none.
+proc draw::stack_units {stack} {
+    if {$stack eq ""} {
+        return {}
+    }
+    return [lmap suffix {a b c} {string cat $stack $suffix}]
 }
 
 # Lowest point that each vertical bus must reach, and its reading.
