@@ -184,10 +184,22 @@ decision: all
 # ss, -40 C, 1.62 V is the sign-off corner ss_cold; the other three crossings
 # are corners of benches/crossings/crossings.toml.
 CROSSINGS        := ss_cold ff_hot_low ss_passives_low ff_passives_high
-CROSSING_BENCHES := ref_ratio core_step ramp_cycle cmp_delay delay_timing osc
+CROSSING_BENCHES := ref_ratio core_step ramp_cycle cmp_delay delay_timing osc_long
+
+# The oscillator bench runs 260 us there in place of 180 us: at ff with high
+# resistors and capacitors (89 kHz) the period still settles at 60 us, where
+# the ten last periods of a 180 us record begin.
+$(BUILD)/crossings/osc_long.sp: benches/osc.sp
+	@mkdir -p $(@D)
+	sed -e '1s/.*/Germu whole oscillator from enable, long record/' \
+	    -e 's#^\.include \.\./spice/#.include ../../spice/#' \
+	    -e 's/^\.tran 100n 180u/.tran 100n 260u/' \
+	    -e 's/from=100u to=180u/from=180u to=260u/' $< > $@
+	grep -q '^\.tran 100n 260u' $@
+	test $$(grep -c 'from=180u to=260u' $@) -eq 3
 
 # The corners run side by side, one ngspice process each.
-crossings: all
+crossings: all $(BUILD)/crossings/osc_long.sp
 	@mkdir -p $(BUILD)/crossings
 	@for corner in $(CROSSINGS); do \
 	    ( for bench in $(CROSSING_BENCHES); do \
