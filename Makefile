@@ -154,12 +154,16 @@ COMPARE_RUN       = $(BUILD)/decision/$(1)/spec/$(1)/$(COMPARE_CORNER)
 
 # Both logic views run where the kit flip-flop was seen to flip. The Euler
 # copies, under which it flips rarely, compare the views decision by decision
-# at the typical corner.
+# at the typical corner. Both copies set trtol to 1, because ngspice forces it
+# there in the co-simulated view, and at the default of 7 the kit-cell view's
+# longer steps moved the comparator's delay by 2.2 ns.
+EULER := .option method=gear maxord=1 trtol=1
+
 decision: all
 	@mkdir -p $(BUILD)/decision
 	sed -e 's#logic_cosim#logic_cells#' $(DECISION) > $(BUILD)/decision/cells.sp
-	sed -e 's#^\.tran #.option method=gear maxord=1\n.tran #' $(DECISION) > $(BUILD)/decision/cosim_euler.sp
-	sed -e 's#^\.tran #.option method=gear maxord=1\n.tran #' $(BUILD)/decision/cells.sp > $(BUILD)/decision/cells_euler.sp
+	sed -e 's#^\.tran #$(EULER)\n.tran #' $(DECISION) > $(BUILD)/decision/cosim_euler.sp
+	sed -e 's#^\.tran #$(EULER)\n.tran #' $(BUILD)/decision/cells.sp > $(BUILD)/decision/cells_euler.sp
 	@{ echo "# decision_record.txt  Decisions of both logic views, written by make decision"; \
 	   echo "At $(DECISION_CORNER), $(DECISION_VDD) V, trapezoidal integration:"; \
 	   for bench in cosim cells; do \

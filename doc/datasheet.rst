@@ -242,7 +242,7 @@ from -40 C to 125 C, with the run or calculation behind it.
    * - Capacitor ratio
      - 0 %
      - A period is one ramp of each capacitor, so their ratio does not enter
-       f. C_A and C_B match within 0.0075 % (σ, make mismatch), and the
+       f. C_A and C_B match within 0.0078 % (σ, make mismatch), and the
        kit's MIM model has no temperature coefficient.
    * - Supply
      - ±0.05 %

@@ -250,6 +250,91 @@ its fix. Figures come from schematic simulations at the corner named.
    OA2, and 59.4, 58.1 and 57.7 degrees for the least of the reference's
    loops (signoff sim of the stab bench, the four core cells extracted).
 
+4.6 Wake-up and record length set by the D3 loop
+   Wake-up is 31.3, 37.4 and 51.4 us at tt, ss_cold and ff_hot (CI run of
+   commit 127da48), against the 30 us stretch row, and the whole-circuit
+   records must run well past it, because the period keeps settling after
+   the first one within 1 %. Two short copies of the oscillator deck, at tt
+   to 50 us and at ff_hot to 70 us, saved the core's nodes (scratch copies of
+   a signoff sim run of the osc bench, the five drawn cells extracted). The
+   reference settles by 8 us. After about 26 us the period, V(A), the top of
+   R0, g3 and the M2/M4 gate all settle together as one exponential, with a
+   time constant of about 6.6 us at tt and 11 us at ff_hot (the deviation
+   falls to 0.38 and 0.46 of itself in each period). That is the closed loop
+   of OA2, whose crossover is 27.5, 24.4 and 26.3 kHz at tt, ss_cold and
+   ff_hot (stab bench, CI run): OA2 moves the mirror gate, the mirror sets
+   I1 and V(A), and V(A) sets the frequency. At tt the period is within 1 %
+   at 33 us and within 0.01 % at about 68 us, and at ff_hot within 0.01 % at
+   about 85 us, so a record of ten settled periods ends near 140 us at tt
+   and 175 us at ff_hot. In the CI trim runs, the two halves of the ten
+   measured periods still differ by up to 0.022 % at ss, 125 C.
+
+   In a first attempt, four of OA2's eight 15/15 capacitors on D3 were
+   removed from the extracted OA2. A copy of the stab deck at tt gave a
+   crossover of 44.2 kHz and 53.9 degrees against 27.5 kHz and 93.4 degrees,
+   and the start-up at tt rang: the period overshot to 9.49 us at 25 us
+   (38 % slow) before it turned back. With two capacitors left it rang
+   harder. OA2's right-half-plane zero (145 kHz at tt, 95 kHz at ff_hot) and
+   OA1's closed loop (146 kHz at ff_hot) leave no room for a faster OA2 loop
+   by its capacitor alone, as the plan's limit of 50 kHz says. Nothing was
+   changed.
+
+   A second attempt worked on the start-up (core_startup), which ties D3 to
+   A while its detector y is high. The settled D3 sits 11 mV below A at tt,
+   98 mV above it at ss_cold and 112 mV below it at ff_hot, because OA2's
+   own offset changes sign over the corners (its tails do not track I1). A
+   tie to A therefore leaves the mirror gate far from its settled level at
+   ss_cold and ff_hot, and the slow D3 loop makes up the rest. Five variants
+   of the tie were run in the osc bench (schematic, the five drawn cells
+   extracted). Holding the tie about 4 us longer gave 39.6, 50.8 and
+   50.6 us at tt, ss_cold and ff_hot. Doubling the D3 loop's gain for 6 us
+   made the loop overshoot (54.7 us at tt) and, through the leakage of its
+   off switches onto D3, moved f by 0.26 % at ff_hot. A tie to a copy of A
+   made y fire again and lost ten half periods at ff_hot. Releasing the tie
+   with the kick detector x in place of y gave 32.8, 45.1 and 26.3 us, with
+   f within 0.002 % and the start-up and power-down rows still met, so it
+   helps the hot corner and hurts the cold one. Nothing was changed. The
+   wake-up waits on OA2's offset over the corners, which stays open with
+   the D3 loop's speed.
+
+4.7 Half-period fault at ff with high passives
+   The first crossing run on this design counted one half-period fault at ff,
+   125 C, 1.98 V with high resistors and capacitors (89 kHz, wake-up 54 us).
+   No toggle was lost. The ten measured periods of the 180 us record began at
+   56 us, where the period was still 0.38 % short, and the frequency read
+   0.05 % high. make crossings now runs the oscillator bench with a 260 us
+   record, which counts no fault at any crossing and gives 88.71 kHz there.
+
+4.8 Precharge at ss, -40 C, 1.98 V
+   The block bench ref_precharge gave 1.14 mV at 1.75 us there, against the
+   plan's 0.45 mV, because the switch wells on VDDA slow the switch. In the
+   whole circuit at that corner (signoff sim of the osc bench at ss_cold with
+   the supply at 1.98 V, the five drawn cells extracted) the worst error of
+   the newly selected capacitor against vr1b at a toggle, over the settled
+   toggles, is 0.0285 mV: the precharge window of the running oscillator is
+   a half period long, not 1.75 us. The figure is harmless there.
+
+4.9 Logic views 1.4 ns apart in the half period
+   On the decision bench at tt with first-order integration, the kit-cell
+   view's settled half periods were 1.1 to 1.7 ns shorter than the
+   co-simulated view's, although its logic is 0.7 ns slower from cmp to sel.
+   Copies of both runs with the comparator's nodes saved showed the same vc,
+   vr2, comparator bias and internal nodes up to the crossing, after which
+   the first stage's output rose faster in the kit-cell view, so the
+   comparator decided 2.2 ns earlier (156.9 against 159.1 ns from the
+   crossing to cmp). A kit buffer added on cmp moved that by 0.06 ns, and a
+   co-simulation delay of 1 ns in place of 300 ps moved the half period by
+   the 0.7 ns of added delay and left the comparator's at 159.1 ns. The
+   cause was the solver. ngspice forces trtol to 1 when XSPICE devices are
+   present, so only the kit-cell view ran at the default of 7, and its longer
+   steps through the comparator's slow first stage, integrated to first
+   order, shifted the decision. With trtol = 1 in the kit-cell copy the
+   comparator took 159.08 ns in both views, and the half periods differ by
+   0.7 ns, the difference of the two logic delays. make decision now sets
+   trtol = 1 in both first-order copies, and the co-simulation's output
+   delay is 1 ns in place of 300 ps, which gives 1.40 ns from cmp to sel
+   against the kit cells' 1.42 ns at tt.
+
 5 Mismatch
 ==========
 
@@ -319,6 +404,13 @@ its fix. Figures come from schematic simulations at the corner named.
    1.35 %, and the osc, pd, startup and stab benches held every row at tt,
    ss_cold and ff_hot. This variant was landed. In the CI run of commit
    089f0bc, with the I0 mirror drawn as well, the spread was 1.39 %.
+
+   make mismatch, rerun on this design (doc/mismatch_record.txt), gives the
+   block shares of sigma(f)/f now: the reference 1.16 % (the V-to-I OTA's
+   offset 0.97 %, the Vr1 buffer's offset 0.57 %, the I0 mirror 0.49 %), the
+   core at a fixed I0 0.92 %, the comparator 0.46 % and the capacitor ratio
+   0.004 %, 1.55 % in root sum square against the plan's 1.4 %. The whole
+   circuit's 1.39 % is the figure that the row judges.
 
 6 Model and sequencer
 =====================

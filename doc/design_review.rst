@@ -74,9 +74,12 @@ The table gives each failing case, its severity, the fix and the covering test.
        biased.
      - Every bench at ss_cold and ff_hot, and make crossings
        (doc/crossings_record.txt): each block's shortest bench and the
-       oscillator at ss, -40 C, 1.62 V; ff, 125 C, 1.62 V; ss with low
-       passives; ff with high passives. The oscillator ran at 183.2, 112.8,
-       231.3 and 89.4 kHz there with no half-period fault.
+       oscillator, with a 260 us record, at ss, -40 C, 1.62 V; ff, 125 C,
+       1.62 V; ss with low passives; ff with high passives. The oscillator
+       ran at 181.9, 112.0, 229.6 and 88.7 kHz there with no half-period
+       fault. With the 180 us record of the osc bench, the last case counted
+       one: its period still settled at 56 us, where the ten measured periods
+       began.
    * - DR6
      - Every bias current is a copy of I0, so I0 = 0 is a stable state and
        nothing oscillates after EN.
@@ -172,9 +175,9 @@ The table gives the cases found in the first cut, in the same form.
      - serious
      - The whole-circuit benches co-simulate the synthesised kit-cell
        netlist in Icarus through d_cosim (design notes, section 4.1).
-     - make decision (doc/decision_record.txt): with kit cells 3 of 39
-       select edges had no toggle within 5 ns at ff, 125 C, 1.62 V, and none
-       of 10 with the logic co-simulated. Rows osc_half_period_faults,
+     - make decision (doc/decision_record.txt): at ff, 125 C, 1.62 V, 8 of
+       76 select edges with kit cells had no toggle within 5 ns, and none of
+       31 with the logic co-simulated. Rows osc_half_period_faults,
        supply_half_period_faults and trim_half_period_faults gave 0 in all
        56 whole-circuit runs of the CI run of commit 90bc7ca (osc at three
        corners and 20 samples, supply at two supplies and three corners, trim
@@ -241,8 +244,9 @@ The table gives the cases found in the first cut, in the same form.
        models with their level-sensitive reset under a 1 ps timescale, one
        transient for each ngspice process, and pd sent inverted so that the
        operating point is power-down.
-     - make decision at tt with first-order integration over 100 us: both
-       views made the same 33 decisions with no unclocked edge. Their
-       settled half periods differ by 1.4 to 1.7 ns (about 0.05 %), against
-       the 1 ns asked, and the start-up moved the edges apart by up to 76 ns
-       (open).
+     - make decision at tt with first-order integration and trtol = 1 in
+       both views over 100 us: both views made the same 28 decisions with no
+       unclocked edge, and from the sixth edge on their half periods agree
+       within 0.25 ns. The start-up puts the first select edge 24.5 ns later
+       with kit cells, so the edges keep an offset of about 32 ns against
+       the 1 ns asked (open).

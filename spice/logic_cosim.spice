@@ -40,10 +40,11 @@ ain_watchdog   [%vd watchdog_b half] [dwatchdog]   bridge_in
 
 * logic
 * The kit's functional models carry no delay, so the model's own output delay
-* stands for the flip-flop's clock-to-output time, about 0.3 ns.
+* stands for the cells' path from the input buffers to the outputs. 1 ns gives
+* the kit-cell netlist's 1.4 ns from cmp to sel at tt.
 alogic [den dcmp dsel_late dunsel_late dwatchdog]
 +      [dsel dunsel_start dpre_a dpre_b dtoggle dpd_n dpd_b dclk] logic_cells
-.model logic_cells d_cosim (simulation="ivlng" sim_args=["$ROOT/build/seq/germu_seq.vvp"] delay=300e-12)
+.model logic_cells d_cosim (simulation="ivlng" sim_args=["$ROOT/build/seq/germu_seq.vvp"] delay=1e-9)
 
 * bridges out of Icarus, scaled to VDDD
 aout [dsel dunsel_start dpre_a dpre_b dtoggle dpd_n dpd_b dclk]

@@ -139,10 +139,11 @@ its outputs in build/flow.
 `make test` runs the Tcl tests alone and `make osc CORNER=ss_cold` runs the
 oscillator at another corner. Four targets run outside CI and record what
 they printed, failures too: `make crossings` runs each block's shortest bench
-and the oscillator at the corner crossings (doc/crossings_record.txt), `make
-decision` runs the sequencer's decisions with the logic as kit cells and
-co-simulated (doc/decision_record.txt), `make mismatch` runs each block alone
-over the seeds of the spread (doc/mismatch_record.txt), and `make osc-dr8`
+and the oscillator, with a 260 us record, at the corner crossings
+(doc/crossings_record.txt), `make decision` runs the sequencer's decisions
+with the logic as kit cells and co-simulated (doc/decision_record.txt), `make
+mismatch` runs each block alone over the seeds of the spread
+(doc/mismatch_record.txt), and `make osc-dr8`
 starts the oscillator with C_A just above Vr2 (doc/dr8_record.txt). `make
 batch-poly` fits the trim's batch polynomial on the typical sweep. Two more
 targets run the real-number model where the transistors would take too long:
