@@ -32,7 +32,7 @@ input at each toggle. VR, Vr1 and Vr2 are taps of one ladder on VREF, so f
 follows µn·Cox/C_MIM·VREF and holds no threshold voltage to first order.
 
 The figures of this datasheet come from transistor-level ngspice runs of
-`signoff run signoff/germu.toml` in the CI run of commit 089f0bc on a clean
+`signoff run signoff/germu.toml` in the CI run of commit 76472de on a clean
 clone (SIGNOFF PASS), in which the five drawn cells (nmos_array, pmos_mirror,
 ota1, ota2 and i0_mirror) are simulated from their extracted layout and every
 other block from its schematic, unless a figure is marked as coming from the
@@ -93,12 +93,12 @@ five drawn cells extracted and every other block as schematic.
      - Source
    * - Frequency before trim, 27 C, 1.8 V, typical
      - 127.5 to 172.5 kHz
-     - 145.42 kHz
+     - 145.39 kHz
      - tt
      - extracted core, osc bench
    * - Frequency before trim, every corner
      - 75 to 300 kHz
-     - 111.88 to 181.87 kHz
+     - 111.87 to 181.82 kHz
      - ff_hot, ss_cold
      - extracted core, osc bench
    * - Spread from mismatch, σ/mean, 20 seeds
@@ -108,22 +108,22 @@ five drawn cells extracted and every other block as schematic.
      - extracted core, osc bench
    * - Residual after trim, -40 to 125 C, 1.8 V
      - within ±1 %
-     - 0.0136, 0.0445, 0.0210 %
+     - 0.0043, 0.0253, 0.0181 %
      - tt, ss_cold, ff_hot
      - extracted core, trim bench
    * - Supply sensitivity, 1.62 to 1.98 V
      - at most 2 %/V
-     - 0.111, 0.599, 0.198 %/V
+     - 0.152, 0.570, 0.199 %/V
      - tt, ss_cold, ff_hot
      - extracted core, supply bench
    * - Enable to a period within 1 % of settled
      - at most 100 µs
-     - 31.3, 37.4, 51.4 µs
+     - 31.3, 37.5, 51.3 µs
      - tt, ss_cold, ff_hot
      - extracted core, osc bench
    * - Supply current, running
      - at most 60 µA
-     - 23.27 µA
+     - 23.25 µA
      - tt
      - extracted core, osc bench
    * - Power-down current, analog blocks
@@ -133,7 +133,7 @@ five drawn cells extracted and every other block as schematic.
      - extracted core, pd bench
    * - Model agreement on frequency
      - within 1 %
-     - 0.131, 0.137, 0.215 %
+     - 0.149, 0.158, 0.226 %
      - tt, ss_cold, ff_hot
      - model against extracted core, model bench
 
@@ -149,7 +149,7 @@ Parameter                                      Limit        tt, ss_cold, ff_hot 
 Phase margin, OA1 loop (R0 at VR)              at least 45  61.9, 65.7, 54.4     deg
 Phase margin, OA2 loop (core's own)            at least 45  93.4, 89.8, 97.4     deg
 Phase margin, reference loops (least)          at least 45  59.5, 52.6, 57.6     deg
-Core start-up from EN to 1 % of its current    at most 50   17.2, 25.5, 16.0     µs
+Core start-up from EN to 1 % of its current    at most 50   17.2, 25.6, 16.0     µs
 =============================================  ===========  ===================  ====
 
 4.3 Other figures
@@ -161,13 +161,13 @@ are measured.
 ===================================  =========================  ======  ==========
 Figure                               tt, ss_cold, ff_hot        Unit    Bench
 ===================================  =========================  ======  ==========
-Comparator delay t_d                 160, 124, 211              ns      osc
+Comparator delay t_d                 160, 124, 210              ns      osc
 t_d share of a half period           4.65, 4.51, 4.71           %       osc
 Charge shared at a toggle, δ/ΔV      1.90, 1.70, 2.08           %       model
 Ramp capacitance per capacitor       14.97, 16.78, 13.26        pF      model
 Precharge error at a toggle          0.008, 0.021, -0.001       mV      osc
 Half-period faults in ten periods    0, 0, 0                    count   osc
-Largest junction forward bias        -473.9 to -474.9           mV      osc
+Largest junction forward bias        -473.8 to -474.7           mV      osc
 ===================================  =========================  ======  ==========
 
 5 Operation
@@ -228,10 +228,10 @@ from -40 C to 125 C, with the run or calculation behind it.
      - ±0.055 %
      - Before trim the spread is 1.39 % of f (σ, osc bench over 20 seeds),
        and the core's share 0.92 % (make mismatch). Trimmed alone over the
-       20 seeds, the model's largest residual ranges from 0.067 to 0.157 %
-       against 0.104 % without mismatch (make model-mismatch,
-       doc/model_mismatch_record.txt), so mismatch moves it by at most
-       0.053 %.
+       20 seeds, the model's largest residual ranges from 0.071 to 0.165 %
+       against 0.112 % without mismatch (make model-mismatch,
+       doc/model_mismatch_record.txt, and make model-records at tt), so
+       mismatch moves it by at most 0.053 %.
    * - Comparator offset drift and delay
      - in the rows above and below
      - t_d falls from 4.68 % of the half period at -40 C to 4.49 % at 125 C
@@ -246,15 +246,15 @@ from -40 C to 125 C, with the run or calculation behind it.
        kit's MIM model has no temperature coefficient.
    * - Supply
      - ±0.05 %
-     - 0.599 %/V at worst (supply bench, ss_cold) over ±0.09 V.
+     - 0.570 %/V at worst (supply bench, ss_cold) over ±0.09 V.
    * - Fit residual
-     - ±0.045 %
+     - ±0.025 %
      - Largest residual of the transistors over the three corners (trim
-       bench, ss_cold). The model gives 0.10 to 0.11 % every 5 C (make
+       bench, ss_cold). The model gives 0.11 % every 5 C (make
        model-records), which holds its own error in the shape of f(T), since
-       it sits 0.09 to 0.25 % above the transistors over temperature.
+       it sits 0.10 to 0.26 % above the transistors over temperature.
    * - **Total**
-     - **±0.15 %**
+     - **±0.13 %**
      - Linear sum of the rows.
 
 7.2 Node-level accuracy
@@ -268,18 +268,18 @@ slope ``|B|/T`` is 0.64 %/C at -40 C and 0.37 %/C at 125 C for B = -1.477 to
 the top of the specification's range.
 
 The table gives the node-level accuracy at -40 C, the worst temperature, as
-the budget's ±0.15 % plus 0.65 %/C times the sensor's error.
+the budget's ±0.13 % plus 0.65 %/C times the sensor's error.
 
 ==================  ==================
 Sensor error (C)    Node accuracy (%)
 ==================  ==================
-±0.25               ±0.31
-±0.5                ±0.48
-±1.0                ±0.80
-±1.5                ±1.13
+±0.25               ±0.29
+±0.5                ±0.46
+±1.0                ±0.78
+±1.5                ±1.11
 ==================  ==================
 
-A sensor accurate to ±1.0 C keeps the node within ±0.80 %, and the node stays
+A sensor accurate to ±1.0 C keeps the node within ±0.78 %, and the node stays
 within ±1 % for a sensor error of up to ±1.3 C.
 
 8 Real-number model
@@ -315,9 +315,9 @@ The table below gives the model against the transistors at each corner.
 =========  ==================  ==============  ===========  ==============
 Corner     Transistors (kHz)   Model (kHz)     Error (%)    Model wake (µs)
 =========  ==================  ==============  ===========  ==============
-tt         145.42              145.61          0.131        39.3
-ss_cold    181.87              182.12          0.137        39.4
-ff_hot     111.88              112.12          0.215        55.6
+tt         145.40              145.61          0.149        39.3
+ss_cold    181.83              182.12          0.158        39.4
+ff_hot     111.87              112.12          0.226        55.6
 =========  ==================  ==============  ===========  ==============
 
 9 Sequencer

@@ -234,7 +234,9 @@ its fix. Figures come from schematic simulations at the corner named.
    drive, which they lacked, and which cut the iterations by 3 %. Without the
    Schmitt trigger's feedback the iterations fell by 20 %, but its
    hysteresis guards the select register against a slow, noisy comparator
-   edge, so it stays. The target of 0.5 s/us is not met and stays open.
+   edge, so it stays. The target of 0.5 s/us is not met and stays open. In
+   the CI run of commit 76472de the oscillator runs took 1.2 to 2.3 s/us and
+   make check took 2996 s.
 
 4.5 Benches on the macro's own blocks
    The start-up bench now runs the macro's blocks with I0 and the core's
@@ -251,8 +253,8 @@ its fix. Figures come from schematic simulations at the corner named.
    loops (signoff sim of the stab bench, the four core cells extracted).
 
 4.6 Wake-up and record length set by the D3 loop
-   Wake-up is 31.3, 37.4 and 51.4 us at tt, ss_cold and ff_hot (CI run of
-   commit 127da48), against the 30 us stretch row, and the whole-circuit
+   Wake-up is 31.3, 37.5 and 51.3 us at tt, ss_cold and ff_hot (CI run of
+   commit 76472de), against the 30 us stretch row, and the whole-circuit
    records must run well past it, because the period keeps settling after
    the first one within 1 %. Two short copies of the oscillator deck, at tt
    to 50 us and at ff_hot to 70 us, saved the core's nodes (scratch copies of

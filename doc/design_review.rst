@@ -39,8 +39,8 @@ The table gives each failing case, its severity, the fix and the covering test.
      - serious
      - The ladder is opened at its VREF end by a pfet_01v8_lvt whose gate is
        at VSS while running, so every tap scales alike.
-     - Bench supply in CI (commit 90bc7ca): 0.045 %/V (tt), 0.437 %/V
-       (ss_cold) and 0.362 %/V (ff_hot). Block bench ref_ladder gave VR/VREF =
+     - Bench supply in CI (commit 76472de): 0.152 %/V (tt), 0.570 %/V
+       (ss_cold) and 0.199 %/V (ff_hot). Block bench ref_ladder gave VR/VREF =
        0.1665 at 1.62 V and 1.98 V at tt, ss_cold and ff_hot (at most
        1.4 ppm/V of change).
    * - DR2
@@ -76,10 +76,10 @@ The table gives each failing case, its severity, the fix and the covering test.
        (doc/crossings_record.txt): each block's shortest bench and the
        oscillator, with a 260 us record, at ss, -40 C, 1.62 V; ff, 125 C,
        1.62 V; ss with low passives; ff with high passives. The oscillator
-       ran at 181.9, 112.0, 229.6 and 88.7 kHz there with no half-period
-       fault. With the 180 us record of the osc bench, the last case counted
-       one: its period still settled at 56 us, where the ten measured periods
-       began.
+       ran at 181.82, 111.95, 229.55 and 88.71 kHz there with no
+       half-period fault. With the 180 us record of the osc bench, the last
+       case counted one: its period still settled at 56 us, where the ten
+       measured periods began.
    * - DR6
      - Every bias current is a copy of I0, so I0 = 0 is a stable state and
        nothing oscillates after EN.
@@ -126,17 +126,18 @@ The table gives each failing case, its severity, the fix and the covering test.
      - Block bench ramp_cycle gave 6.6 to 8.6 mV. The model bench measures
        the step as a share of the step between the two capacitors (1.70 to
        2.08 % over the corners) and the model agrees with the whole circuit
-       within 0.13 to 0.22 % (CI run of commit 089f0bc).
+       within 0.15 to 0.23 % (CI run of commit 76472de).
    * - DR11
      - CI time omits the 12 s model load of each run, the fault reruns and
        the trim's nine runs in series.
      - moderate
      - The trim runs its temperatures as three parallel workers.
      - CI prints the ngspice analysis time of each bench and its wall time:
-       make check took 3594 s on 8 cores in the CI run of commit 089f0bc,
-       with 10,323 s of analysis in osc, 11,388 s in trim, 3,147 s in supply
-       and 2,103 s in the model bench. The trim's 27 transients run in CI, three at a time for each
-       corner. Case R3.3 holds the cost of one transient.
+       make check took 2996 s on 8 cores in the CI run of commit 76472de,
+       with 6,349 s of analysis in osc, 11,240 s in trim, 2,887 s in supply
+       and 2,097 s in the model bench. The trim's 27 transients run in CI,
+       three at a time for each corner. Case R3.3 holds the cost of one
+       transient.
    * - R2.1
      - A Miller capacitor from the drain of M4 to the M2/M4 gates is positive
        feedback in band, because raising the gates cuts M3's current twice as
@@ -179,7 +180,7 @@ The table gives the cases found in the first cut, in the same form.
        76 select edges with kit cells had no toggle within 5 ns, and none of
        31 with the logic co-simulated. Rows osc_half_period_faults,
        supply_half_period_faults and trim_half_period_faults gave 0 in all
-       56 whole-circuit runs of the CI run of commit 90bc7ca (osc at three
+       56 whole-circuit runs of the CI run of commit 76472de (osc at three
        corners and 20 samples, supply at two supplies and three corners, trim
        at nine temperatures and three corners).
    * - R3.2
@@ -191,7 +192,7 @@ The table gives the cases found in the first cut, in the same form.
        vr1b's output capacitor grew to 12.8 pF (design notes, section 3.8).
      - Rows osc_junction_bias, supply_junction_bias and trim_junction_bias,
        at most 100 mV over the measured periods: every junction reverse
-       biased by 470.9 to 475.1 mV in the CI run of commit 90bc7ca.
+       biased by 470.8 to 475.0 mV in the CI run of commit 76472de.
    * - R3.3
      - A whole-circuit transient cost 3.8 s of analysis per simulated
        microsecond at ff, 125 C, 1.62 V, against 0.5.
@@ -200,8 +201,8 @@ The table gives the cases found in the first cut, in the same form.
        the slowest corner's wake-up and twelve periods (design notes,
        section 4.4).
      - CI prints the analysis time of each oscillator run per simulated
-       microsecond: 1.9 to 3.0 s/us with eight runs at a time in the CI run
-       of commit 089f0bc, 1.8 s/us at tt run alone. A fourth attempt found
+       microsecond: 1.2 to 2.3 s/us with eight runs at a time in the CI run
+       of commit 76472de, 1.7 s/us at tt run alone. A fourth attempt found
        that ngspice forces trtol to 1 whenever XSPICE devices are present
        (design notes, section 4.4). The target of 0.5 s/us is not met
        (open).
@@ -233,7 +234,7 @@ The table gives the cases found in the first cut, in the same form.
        with 45.8 degrees left, and the fourth added gate capacitance on g0
        for 52 degrees and was landed.
      - Row spread_mismatch over all 20 samples: 1.39 % in the CI run of
-       commit 089f0bc, against 2 % (2.11 % before the fourth attempt).
+       commit 76472de, against 2 % (2.11 % before the fourth attempt).
    * - R3.7
      - Co-simulated logic read unknown values between the bridge thresholds,
        put ideal thresholds after the comparator, ran in seconds and never saw

@@ -40,7 +40,7 @@ follows µn·Cox/C_MIM and holds no threshold voltage to first order.
 ## 2 Results
 
 The table below is spec/table.md of `signoff run signoff/germu.toml` in a run
-of `.ci/run` on a clean clone of commit 089f0bc with an empty HOME, made on
+of `.ci/run` on a clean clone of commit 76472de with an empty HOME, made on
 2026-12-21. It ended SIGNOFF PASS, and so did the configuration of each drawn
 cell (DRC, LVS, extraction and its row). The five drawn cells (nmos_array,
 pmos_mirror, ota1, ota2 and i0_mirror) were simulated from their extracted
@@ -48,30 +48,28 @@ layout in every bench, and every other block from its schematic, so signoff
 labels each figure "on the schematic". Every row ran at tt, ss_cold and
 ff_hot, and the spread over 20 fixed seeds at tt. The rows of the model bench
 compare the real-number model with a whole-circuit transient at each corner.
-`make check` took 3594 s of wall time on 8 cores, against the 30 minutes
+`make check` took 2996 s of wall time on 8 cores, against the 30 minutes
 aimed at, which stays open in `signoff/pending` with the other figures of the
-plan that are not met. A second run of `.ci/run` on commit 127da48, which
-reuses the trim's solver in the model bench and changes documents and
-records, gave the same table and verdicts in 3265 s of `make check`. The commits
-after it change documents only.
+plan that are not met. The commits after it change documents and the records
+made outside CI.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Frequency before trim at 27 C, 1.8 V, typical; signed off with the core extracted | at least 127.5, at most 172.5 | 145.42 | kHz | tt | 145.42 | 145.42 | met on the schematic |
-| Frequency before trim at every corner, within the trim range | at least 75, at most 300 | 111.88 | kHz | ff_hot | 111.88 | 181.87 | met on the schematic |
-| Mismatch spread before trim at 27 C over 20 fixed seeds, sigma/mean; 3 sigma within 6 % | at most 0.02 | 0.01394 |  | tt, sigma/mean of 20 samples | 0.01394 | 0.01394 | met on the schematic |
-| Residual after two-point trim and batch polynomial, -40 to 125 C at seven temperatures, exact temperature | at most 1 | 0.0445 | % | ss_cold vdd=1.8 | 0.0136 | 0.0445 | met on the schematic |
-| Residual after trim, stretch target | at most 0.5 | 0.0445 | % | ss_cold vdd=1.8 | 0.0136 | 0.0445 | met on the schematic (stretch) |
-| Frequency change from 1.62 to 1.98 V; signed off with the core extracted | at most 2 | 0.5991 | %/V | ss_cold | 0.1108 | 0.5991 | met on the schematic |
-| Enable to the first period within 1 % of the settled period | at most 100 | 51.362 | us | ff_hot | 31.287 | 51.362 | met on the schematic |
-| Wake-up, stretch target | at most 30 | 51.362 | us | ff_hot | 31.287 | 51.362 | missed on the schematic (stretch) |
-| Supply current while running, VDDA, VDDD and VREF together | at most 60 | 23.274 | uA | tt | 23.274 | 23.274 | met on the schematic |
+| Frequency before trim at 27 C, 1.8 V, typical; signed off with the core extracted | at least 127.5, at most 172.5 | 145.39 | kHz | tt | 145.39 | 145.39 | met on the schematic |
+| Frequency before trim at every corner, within the trim range | at least 75, at most 300 | 111.87 | kHz | ff_hot | 111.87 | 181.82 | met on the schematic |
+| Mismatch spread before trim at 27 C over 20 fixed seeds, sigma/mean; 3 sigma within 6 % | at most 0.02 | 0.013932 |  | tt, sigma/mean of 20 samples | 0.013932 | 0.013932 | met on the schematic |
+| Residual after two-point trim and batch polynomial, -40 to 125 C at seven temperatures, exact temperature | at most 1 | 0.0253 | % | ss_cold vdd=1.8 | 0.0043 | 0.0253 | met on the schematic |
+| Residual after trim, stretch target | at most 0.5 | 0.0253 | % | ss_cold vdd=1.8 | 0.0043 | 0.0253 | met on the schematic (stretch) |
+| Frequency change from 1.62 to 1.98 V; signed off with the core extracted | at most 2 | 0.5704 | %/V | ss_cold | 0.1522 | 0.5704 | met on the schematic |
+| Enable to the first period within 1 % of the settled period | at most 100 | 51.289 | us | ff_hot | 31.299 | 51.289 | met on the schematic |
+| Wake-up, stretch target | at most 30 | 51.289 | us | ff_hot | 31.299 | 51.289 | missed on the schematic (stretch) |
+| Supply current while running, VDDA, VDDD and VREF together | at most 60 | 23.252 | uA | tt | 23.252 | 23.252 | met on the schematic |
 | Power-down current of the analog blocks, VDDA and VREF together | at most 0.5 | 0.020953 | uA | ff_hot | 0.020953 | 0.020953 | met on the schematic |
-| Self-biased core from enable to within 1 % of its settled current | at most 50 | 25.547 | us | ss_cold | 15.996 | 25.547 | met on the schematic |
+| Self-biased core from enable to within 1 % of its settled current | at most 50 | 25.551 | us | ss_cold | 15.95 | 25.551 | met on the schematic |
 | Phase margin of the loop that holds R0 at VR | at least 45 | 54.428 | deg | ff_hot | 54.428 | 65.735 | met on the schematic |
 | Phase margin of the low-voltage mirror servo, the core's own loop | at least 45 | 89.836 | deg | ss_cold | 89.836 | 97.378 | met on the schematic |
 | Least phase margin of the reference block's loops (V-to-I and Vr1 buffer) | at least 45 | 52.573 | deg | ss_cold | 52.573 | 59.491 | met on the schematic |
-| Real-number model against the transistors on frequency | at most 1 | 0.2153 | % | ff_hot | 0.1312 | 0.2153 | met on the schematic |
+| Real-number model against the transistors on frequency | at most 1 | 0.2264 | % | ff_hot | 0.1489 | 0.2264 | met on the schematic |
 | Failed checks in the sequencer's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs left unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | 0.3613 | ns | tt | 0.3613 | 0.3613 | met |
@@ -82,20 +80,19 @@ after it change documents only.
 | Half periods of the ten measured periods more than 0.2 % from their capacitor's median, oscillator bench | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Half-period faults of the runs at 1.62 V and 1.98 V | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Half-period faults of the nine trim temperatures | at most 0 | 0 |  | tt vdd=1.8 | 0 | 0 | met on the schematic |
-| Largest forward bias of a junction on ca, cb, vc or vr1b over the measured periods | at most 100 | -473.88 | mV | ff_hot | -474.85 | -473.88 | met on the schematic |
-| Largest junction forward bias at 1.62 V and 1.98 V | at most 100 | -473.79 | mV | tt | -474.83 | -473.79 | met on the schematic |
-| Largest junction forward bias over the nine trim temperatures | at most 100 | -471.01 | mV | ff_hot vdd=1.8 | -475.14 | -471.01 | met on the schematic |
+| Largest forward bias of a junction on ca, cb, vc or vr1b over the measured periods | at most 100 | -473.81 | mV | ff_hot | -474.73 | -473.81 | met on the schematic |
+| Largest junction forward bias at 1.62 V and 1.98 V | at most 100 | -473.7 | mV | tt | -474.74 | -473.7 | met on the schematic |
+| Largest junction forward bias over the nine trim temperatures | at most 100 | -470.84 | mV | ff_hot vdd=1.8 | -475 | -470.84 | met on the schematic |
 | Frequency of the real-number model at 27 C, 1.8 V, typical | at least 127.5, at most 172.5 | 145.61 | kHz | tt | 145.61 | 145.61 | met on the schematic |
 
-The residual after trim was 0.0136 % at tt (the corner at which the batch
-polynomial was fitted, on an earlier revision of the V-to-I stage), 0.0445 %
-at ss_cold and 0.0210 % at ff_hot, with B = -1.481, -1.476
-and -1.484. The supply sensitivity was 0.111, 0.599 and 0.198 %/V. No
-whole-circuit run had a half-period fault, and every junction on the timing
-nodes stayed reverse biased by at least 470 mV. The sequencer met its
-testbench (0 failed checks), its reset test in both views, and the stock
-OpenROAD flow with 0.361 ns of setup slack, 0.278 ns of hold slack and no
-routing violation.
+The residual after trim was 0.0043 % at tt (the corner at which the batch
+polynomial was fitted), 0.0253 % at ss_cold and 0.0181 % at ff_hot, with
+B = -1.481, -1.477 and -1.484. The supply sensitivity was 0.152, 0.570 and
+0.199 %/V. No whole-circuit run had a half-period fault, and every junction
+on the timing nodes stayed reverse biased by at least 470 mV. The sequencer
+met its testbench (0 failed checks), its reset test in both views, and the
+stock OpenROAD flow with 0.361 ns of setup slack, 0.278 ns of hold slack and
+no routing violation.
 
 ![One period at tt](doc/osc_period.png)
 
@@ -141,16 +138,15 @@ oscillator at another corner. Four targets run outside CI and record what
 they printed, failures too: `make crossings` runs each block's shortest bench
 and the oscillator, with a 260 us record, at the corner crossings
 (doc/crossings_record.txt), `make decision` runs the sequencer's decisions
-with the logic as kit cells and co-simulated (doc/decision_record.txt), `make
-mismatch` runs each block alone over the seeds of the spread
-(doc/mismatch_record.txt), and `make osc-dr8`
-starts the oscillator with C_A just above Vr2 (doc/dr8_record.txt). `make
-batch-poly` fits the trim's batch polynomial on the typical sweep. Two more
-targets run the real-number model where the transistors would take too long:
-`make model-records` gives the residual after trim every 5 C and the
-node-level accuracy (doc/model_record.txt), and `make model-mismatch` the
-residual after trim over the 20 seeds of the spread
-(doc/model_mismatch_record.txt).
+with the logic as kit cells and co-simulated (doc/decision_record.txt),
+`make mismatch` runs each block alone over the seeds of the spread
+(doc/mismatch_record.txt), and `make osc-dr8` starts the oscillator with C_A
+just above Vr2 (doc/dr8_record.txt). `make batch-poly` fits the trim's batch
+polynomial on the typical sweep. Two more targets run the real-number model
+where the transistors would take too long: `make model-records` gives the
+residual after trim every 5 C and the node-level accuracy
+(doc/model_record.txt), and `make model-mismatch` the residual after trim over
+the 20 seeds of the spread (doc/model_mismatch_record.txt).
 
 The whole-circuit benches run the sequencer's synthesised kit-cell netlist in
 Icarus through ngspice's d_cosim, with kit buffers at transistor level on every
