@@ -191,7 +191,7 @@ CROSSINGS        := ss_cold ff_hot_low ss_passives_low ff_passives_high
 CROSSING_BENCHES := ref_ratio core_step ramp_cycle cmp_delay delay_timing osc_long
 
 # The oscillator bench runs 260 us there in place of 180 us: at ff with high
-# resistors and capacitors (89 kHz) the period still settles at 60 us, where
+# resistors and capacitors (89 kHz) the period still settles at 56 us, where
 # the ten last periods of a 180 us record begin.
 $(BUILD)/crossings/osc_long.sp: benches/osc.sp
 	@mkdir -p $(@D)

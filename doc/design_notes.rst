@@ -268,8 +268,9 @@ its fix. Figures come from schematic simulations at the corner named.
    I1 and V(A), and V(A) sets the frequency. At tt the period is within 1 %
    at 33 us and within 0.01 % at about 68 us, and at ff_hot within 0.01 % at
    about 85 us, so a record of ten settled periods ends near 140 us at tt
-   and 175 us at ff_hot. In the CI trim runs, the two halves of the ten
-   measured periods still differ by up to 0.022 % at ss, 125 C.
+   and 175 us at ff_hot. In the trim runs of the CI run of commit 76472de,
+   the two halves of the ten measured periods still differ by up to 0.043 %
+   at ss, 125 C, whose 207 us record holds 18 periods.
 
    In a first attempt, four of OA2's eight 15/15 capacitors on D3 were
    removed from the extracted OA2. A copy of the stab deck at tt gave a

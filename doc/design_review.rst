@@ -247,7 +247,7 @@ The table gives the cases found in the first cut, in the same form.
        operating point is power-down.
      - make decision at tt with first-order integration and trtol = 1 in
        both views over 100 us: both views made the same 28 decisions with no
-       unclocked edge, and from the sixth edge on their half periods agree
-       within 0.25 ns. The start-up puts the first select edge 24.5 ns later
-       with kit cells, so the edges keep an offset of about 32 ns against
-       the 1 ns asked (open).
+       unclocked edge, and from the sixth half period on they agree within
+       0.25 ns. The start-up puts the first select edge 24.5 ns later with
+       kit cells, so the edges keep an offset of about 32 ns against the
+       1 ns asked (open).

@@ -50,8 +50,10 @@ ff_hot, and the spread over 20 fixed seeds at tt. The rows of the model bench
 compare the real-number model with a whole-circuit transient at each corner.
 `make check` took 2996 s of wall time on 8 cores, against the 30 minutes
 aimed at, which stays open in `signoff/pending` with the other figures of the
-plan that are not met. The commits after it change documents and the records
-made outside CI.
+plan that are not met. A second run of `.ci/run` on commit 297e24b, which
+changes documents and the records made outside CI, gave the same table and
+verdicts in 2388 s of `make check`. The commits after it change documents
+and one comment of the Makefile only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
