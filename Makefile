@@ -10,7 +10,7 @@ KIT_VLOG   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 BUILD      := build
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
-SEQ_PORTS  := en cmp sel_late unsel_late watchdog sel unsel_start pre_a pre_b toggle pd pd_b clk
+SEQ_PORTS  := en cmp sel_late unsel_late watchdog sel unsel_start pre_a pre_b toggle pd pd_b clk ready
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIG     := signoff/germu.toml
 CORNER     ?= tt
@@ -190,17 +190,16 @@ decision: all
 CROSSINGS        := ss_cold ff_hot_low ss_passives_low ff_passives_high
 CROSSING_BENCHES := ref_ratio core_step ramp_cycle cmp_delay delay_timing osc_long
 
-# The oscillator bench runs 260 us there in place of 180 us: at ff with high
-# resistors and capacitors (89 kHz) the period still settles at 56 us, where
-# the ten last periods of a 180 us record begin.
+# The oscillator bench runs 260 us there in place of its corner's record: at
+# ff with high resistors and capacitors (89 kHz) the period settles later
+# than at any sign-off corner, and the record must still hold ten settled
+# periods after it.
 $(BUILD)/crossings/osc_long.sp: benches/osc.sp
 	@mkdir -p $(@D)
 	sed -e '1s/.*/Germu whole oscillator from enable, long record/' \
 	    -e 's#^\.include \.\./spice/#.include ../../spice/#' \
-	    -e 's/^\.tran 100n 180u/.tran 100n 260u/' \
-	    -e 's/from=100u to=180u/from=180u to=260u/' $< > $@
-	grep -q '^\.tran 100n 260u' $@
-	test $$(grep -c 'from=180u to=260u' $@) -eq 3
+	    -e 's/^\.param record_\([a-z]*\) *= .*/.param record_\1 = 260e-6/' $< > $@
+	test $$(grep -c '^\.param record_[a-z]* = 260e-6' $@) -eq 3
 
 # The corners run side by side, one ngspice process each.
 crossings: all $(BUILD)/crossings/osc_long.sp

@@ -22,8 +22,9 @@ rref        vref_source vref 1k
 xen     0 0 0 vdriver vdriver en sky130_fd_sc_hd__buf_1
 
 * macro
-xdut    vdda vddd 0 vref en clk germu
+xdut    vdda vddd 0 vref en clk ready germu
 xload   clk 0 0 vdriver vdriver clk_b sky130_fd_sc_hd__inv_1
+xload_ready ready 0 0 vdriver vdriver ready_b sky130_fd_sc_hd__inv_1
 
 .save i(vdda) i(vddd) i(vref_source) v(clk)
 .tran 10n 20u

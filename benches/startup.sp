@@ -31,10 +31,11 @@ vmeter_core vdda vdda_core 0
 xcore       vdda_core 0 pd pd_b i0 ib_core md ib_cmp core
 xramp       vdda vddd 0 vr1b md sel pre_a pre_b vc ramp
 xcomparator vdda 0 vc vr2 ib_cmp pd pd_b cmp comparator
-xsequencer  vddd 0 en cmp ib_d1 ib_d2 ib_d3 sel pre_a pre_b pd pd_b clk sequencer
+xsequencer  vddd 0 en cmp ib_d1 ib_d2 ib_d3 sel pre_a pre_b pd pd_b clk ready sequencer
 xwires      0 i0 ib_core md ib_cmp vr1b vr2 vc cmp sel pre_a pre_b pd pd_b ib_d1 ib_d2 ib_d3
 +           germu_wires
 xload       clk 0 0 vdriver vdriver clk_b sky130_fd_sc_hd__inv_1
+xload_ready ready 0 0 vdriver vdriver ready_b sky130_fd_sc_hd__inv_1
 
 .save i(vmeter_core) i(vmeter_i0) v(en_in) v(clk)
 .tran 100n 100u

@@ -43,16 +43,17 @@ real-number model or names another run.
 
 The macro germu (spice/germu.spice) has the ports below.
 
-========  =========  ================  ====================================
+========  =========  ================  ==================================================
 Port      Direction  Level             Function
-========  =========  ================  ====================================
+========  =========  ================  ==================================================
 VDDA      supply     1.62 to 1.98 V    analog blocks
 VDDD      supply     same as VDDA      sequencer and switch drivers
 VSS       ground     0 V               common ground and substrate
 VREF      input      1.2 V             ladder reference from the node
 EN        input      VDDD logic        high runs, low is deep shutdown
 CLK       output     VDDD logic        oscillator output, capacitor select
-========  =========  ================  ====================================
+READY     output     VDDD logic        rises once the start is over, low while EN is low
+========  =========  ================  ==================================================
 
 3 Operating conditions
 ======================
@@ -69,7 +70,7 @@ Supply VDDA, VDDD      1.62 to 1.98 V      both at the same level
 Reference VREF         1.2 V               through up to 1 kOhm of source impedance
 Junction temperature   -40 to 125 C        die temperature known to the firmware
 Process                ss, tt, ff          with the kit's resistor and MIM corners
-CLK load               one kit cell input  sky130_fd_sc_hd__inv_1
+CLK and READY loads    one kit cell input  sky130_fd_sc_hd__inv_1 on each
 =====================  ==================  ========================================
 
 4 Characteristics
@@ -181,6 +182,18 @@ while it has been unselected for D (about 150 ns), so the selected one is
 never precharged. A watchdog toggles sel again once every Tw (about 1 µs)
 while the comparator stays high, so the loop starts from any state. CLK is sel
 and has a duty cycle of 50 % within the two capacitors' match.
+
+The first periods after EN are watchdog toggles and the period then settles,
+so READY marks the end of the start. It rises at the select edge of the 14th
+toggle made by a rising comparator output since EN rose (READY_TOGGLES in
+rtl/germu_seq.sv, at most 31). Watchdog toggles are not counted, because
+their number follows the start-up time. READY is low while EN is low and
+falls with EN in any phase. The count is set at the fastest corner crossing
+(ss, -40 C, 1.62 V, low resistors and capacitors, 229.6 kHz), where the
+half periods come within 1 % of their settled values after about 11
+comparator-ended toggles, and it keeps READY within 100 µs of EN at the
+slowest crossing (ff, 125 C, 1.98 V, high resistors and capacitors,
+88.7 kHz), where five watchdog toggles come first.
 
 The figure below shows one period at tt.
 
@@ -330,6 +343,10 @@ capacitor is never precharged, that a precharge starts only after D and lasts
 to the next toggle, that a second comparator edge 20 to 140 ns after a toggle
 leaves the oscillator running, that the watchdog restarts a stuck comparator
 within Tw, and that EN low returns every output to its power-down value.
+It also checks that READY rises at the select edge of the Nth
+comparator-ended toggle and not before, that watchdog toggles and cmp edges
+inside a watchdog pulse leave the count unchanged, and that READY falls with
+EN in every phase and rises again only after N new comparator-ended toggles.
 A reset test holds EN low in every input combination and from a running
 state, on the RTL and on the kit-cell netlist, and counts any output that is
 unknown or off its power-down value.

@@ -338,6 +338,98 @@ its fix. Figures come from schematic simulations at the corner named.
    delay is 1 ns in place of 300 ps, which gives 1.40 ns from cmp to sel
    against the kit cells' 1.42 ns at tt.
 
+4.10 Wake-up, third attempt, and the settling floor
+   Two changes to the D3 loop were run in the whole circuit over 70 us at
+   tt, ss_cold and ff_hot (scratch copies of the osc deck with the core's
+   nodes saved, OA2 from its schematic, the other drawn cells extracted).
+   With OA2's eight D3 capacitors replaced by 14 pF from D3 to g3, so that D3
+   would follow A without charging its capacitor, the core relaxed instead
+   of settling: periods swung between 3.7 and 10.8 us at tt and between 3.2
+   and 14 us at ff_hot, because the capacitor loaded OA1's output and coupled
+   M3's drain to its gate. With OA2's two tails fed from a copy of I1 (one
+   array unit with its gate on A, through an lvt mirror), so that OA2's
+   offset would follow I1 at every corner, the positive loop through A ran
+   away: the supply current rose to 33 to 51 uA and CLK ran at 0.7 to
+   1.5 us. Neither was kept.
+
+   The floor was measured on copies of the osc deck whose D3 and M2/M4 gates
+   (and A at ff_hot, where the start-up's tie otherwise held A at D3) were
+   held by switched sources at their settled levels until 20 us after time
+   zero (EN at 2 us). At tt the period lay within 0.01 % of its settled
+   value from 22.9 us, and at ff_hot within 0.03 % from 18.4 us, so every
+   other block has settled by about 20 us. Releasing the hold moved the
+   period by 0.05 % at tt and 0.17 % at ff_hot, from the held levels' own
+   error, and that decayed with the D3 loop. A start that leaves the D3 loop
+   at its settled state would therefore wake within about 20 us, and the
+   50 us aim for settle_us would be met. Such a start needs OA2's output at
+   the tie's release to equal I1, which the tie to A does not give while
+   OA2's tail is a fixed copy of ib_core. The next attempt is an OA2 whose
+   balance does not depend on its tail, for example a mirror-loaded pair
+   into a Miller capacitor across M4, as the plan first proposed.
+
+4.11 Period scatter and the settling figure
+   Single settled periods of one record scatter by up to 170 ppm about their
+   mean at tt and up to 400 ppm at ss, 125 C (trim runs with 300 us records),
+   mostly as single periods a few nanoseconds short, from the solver's time
+   step at the decisions. A settling criterion of 0.01 % on single periods
+   therefore ends at the last such excursion. settle_us is taken on runs of
+   five periods: the end of the first run after which the median of every
+   run of five lies within 0.01 % of the median of the last ten periods. In
+   the trim sweeps of the committed design at 1.8 V it was 61.6 to 73.1 us
+   at and below 0 C and grew to 115 to 135 us at 105 and 125 C, and at ss,
+   125 C the scatter kept it from settling to 0.01 % within 300 us. Every
+   whole-circuit record is sized from those sweeps, as settling (75 us up to
+   0 C, 0.5 us more for each degree above, and 10 us of margin) plus eleven
+   periods, which makes the records at the hot end longer than before.
+
+   The medians of five still wander by about 100 ppm, so the figure is set
+   by where that wander last crosses 0.01 %, and it moves with the record's
+   length. In make crossings, whose records run 260 us, settle_us was
+   247.9 us at ss_cold and 221.3 us at ss with low passives, against
+   110.4 us at ss_cold in the osc bench's 146 us record. The frequency, the
+   mean of ten periods, scatters by only about 30 ppm, so the records are
+   sized by the estimate above and not by each run's own figure.
+
+4.12 Supply step
+   With VDDA and VDDD taken from 1.8 to 1.62 V in 5 us at 60 us (tt) or
+   110 us (ss_cold, ff_hot), the largest period error was -9.9, -12.3 and
+   -8.2 % (scratch copies of the osc deck with the reference and core nodes
+   saved). The gate of M3 (OA1's output) fell 30 mV below its level while
+   the supply fell, because OA1's output device is a pfet whose gate is tied
+   to the output by the 3 pF Miller capacitor, so the falling supply drives
+   about 100 nA through Cc into the first stage, which OA1 corrects only
+   through an input error of about 25 mV. M3 then lost about a third of its
+   current, D3 integrated the deficit and rose by 58 mV, and OA2 raised I1.
+   VR also dipped by 1.7 % as the V-to-I pair's common source followed the
+   supply. A share of D3's capacitance moved from VSS to VDDA returns charge
+   to D3 as the supply falls, against the deficit, in proportion to the
+   step. With ideal capacitors at tt, 3 pF of 14.5 pF gave -2.3 % and 4.5 pF
+   gave +1.4 %. 3.9 pF gave -0.8, -4.7 and +3.7 % at tt, ss_cold and ff_hot,
+   with wake-up and the settled period unchanged. The two corners pull
+   opposite ways, so no single share brings all three within 2 %. OA2 now
+   holds six of its eight 15/15 MOS capacitors on D3 to VSS and a 45 x 45 um
+   MIM capacitor (about 4.1 pF) from D3 to VDDA. The remaining error follows
+   OA1's supply rejection, whose cure is an output stage that the supply
+   does not drive through Cc.
+
+4.13 READY count
+   READY rises at the 14th comparator-ended toggle. In the oscillator runs
+   of the committed design at the fastest crossing (ss, -40 C, 1.62 V, low
+   resistors and capacitors, 229.6 kHz, no watchdog toggles), the half
+   periods were within 1 % of their settled values from the 11th toggle,
+   and at the slowest (ff, 125 C, 1.98 V, high resistors and capacitors,
+   88.7 kHz) five watchdog toggles came first and the 23rd toggle fell at
+   about 93 us after EN. 14 leaves about three toggles of margin at each
+   end. With READY built, make crossings gave ready_us of 36.2, 47.1, 58.6
+   and 72.0 us at ss with low passives, ss_cold, ff, 125 C, 1.62 V and ff
+   with high passives, and the largest half-period error while READY was
+   high was 0.18 to 0.26 %.
+
+   A count that went up to 13 left one half adder's sum unused in the
+   flow's synthesis, and the flow's own check found that driver without
+   parasitics. The count now runs down to zero from 13, which uses every
+   output of the decrement.
+
 5 Mismatch
 ==========
 

@@ -14,9 +14,11 @@ hand calculation against the SKY130 models, with no simulation. A second
 reading of the plan added case R2.1. The first cut was then reviewed by a CI
 run on a clean clone, by reading its netlists, benches and open items, and by
 one more run of the oscillator at ff, 125 C, 1.62 V, which gave cases R3.1 to
-R3.7 (section 3). Each case below was fixed in the plan or in the circuit, and
-each names the bench or run that covers it. A run marked "to come" has not
-been made yet.
+R3.7 (section 3). The built specification was reviewed in the same way, by a
+CI run on a clean clone and by two more runs of the oscillator, which gave
+cases R4.1 to R4.4 (section 4). Each case below was fixed in the plan or in
+the circuit, or is open on the pending list, and each names the bench or run
+that covers it. A run marked "to come" has not been made yet.
 
 2 Cases
 =======
@@ -251,3 +253,68 @@ The table gives the cases found in the first cut, in the same form.
        0.25 ns. The start-up puts the first select edge 24.5 ns later with
        kit cells, so the edges keep an offset of about 32 ns against the
        1 ns asked (open).
+
+4 Review of the built specification
+===================================
+
+The table gives the cases found in the built specification, in the same
+form. Their figures come from the CI run named in the README, on the
+schematic with the five drawn cells extracted, unless a row names another
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R4.1
+     - Wake-up was 31.3, 37.5 and 51.3 us at tt, ss_cold and ff_hot against
+       the 30 us stretch row, and every whole-circuit record ran 180 to
+       207 us, because the D3 loop settles as one exponential of 6.6 to
+       11 us from a start that ties D3 to A while OA2's settled offset is
+       -11, +98 and -112 mV.
+     - serious
+     - Not fixed. A third attempt (design notes, section 4.10) referred D3's
+       capacitor to g3, which made the core relax, and fed OA2's tails from
+       a copy of I1, which ran away. With the D3 loop held at its settled
+       state the period settles within about 20 us, so the floor lies with
+       the loop's start. osc and every trim temperature print settle_us,
+       taken on medians of five periods because single periods scatter by
+       up to 0.04 % (section 4.11), and each record is sized to settling
+       plus eleven periods.
+     - Rows osc_settling (at most 160 us) and wake; wake_stretch, the 50 us
+       aim for settle_us and the trim's settling at ss, 125 C stand on
+       signoff/pending with their best figures. CI prints each bench's
+       transient iterations.
+   * - R4.2
+     - A supply step from 1.8 to 1.62 V in 5 us shortened the next periods
+       by 11 % at tt, and the period took 40 us to recover.
+     - moderate
+     - OA1's output lags the falling supply through its Miller capacitor, so
+       M3 loses current and D3 integrates it (design notes, section 4.12).
+       A 45 x 45 um MIM capacitor from D3 to VDDA now holds about 27 % of
+       D3's capacitance in OA2 and returns that charge as the supply falls.
+     - Bench step at tt, ss_cold and ff_hot with rows step_error (2 %),
+       step_recovery (0.1 %), step_half_period_faults and step_ready_error
+       (2 %). The corners that miss stand on signoff/pending.
+   * - R4.3
+     - CLK starts with watchdog runts of about 1 us, which a firmware
+       interval counter started at EN would count.
+     - moderate
+     - The sequencer's READY output rises at the select edge of the 14th
+       comparator-ended toggle, ignores watchdog toggles and falls with EN
+       (design notes, section 4.13).
+     - The sequencer testbench and reset test, the flow, rows osc_ready
+       (100 us) and osc_ready_error (1 %) at every corner, step_ready_error,
+       and make crossings (doc/crossings_record.txt).
+   * - R4.4
+     - The missed stretch row wake_stretch stood on signoff/pending only
+       inside another item's reason.
+     - minor
+     - Every figure that is not met stands on signoff/pending under its own
+       key, with its best figure and its attempts.
+     - signoff/pending.

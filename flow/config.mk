@@ -33,6 +33,15 @@ export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 5 5 55 55
 
 # ------------------------------------------------------------------------------
+# Clock tree
+# ------------------------------------------------------------------------------
+
+# The stock arguments without dummy loads. cmp clocks the start-up count as
+# well, and CTS balanced that tree with load cells whose outputs drive no net,
+# which the SPEF leaves unannotated.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
+
+# ------------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------------
 

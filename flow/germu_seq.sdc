@@ -14,6 +14,8 @@ current_design germu_seq
 # toggle by 20 ns, so both sources are timed at 10 ns, twice that rate.
 # The watchdog pulses only while cmp is high, so its 2 ns pulse is placed
 # inside the high phase of cmp and ends (toggles) 3 ns after the cmp edge.
+# The start-up count and READY are clocked by cmp as well, and the watchdog
+# reaches only their data pins, where its edges are timed as data against cmp.
 set period 10.0
 
 create_clock -name cmp      -period $period -waveform {0.0 5.0} [get_ports cmp]
@@ -39,7 +41,7 @@ set_input_delay -clock cmp -clock_fall -min 0.0 [get_ports en]
 
 # Output loads
 # pd and pd_b reach every analog block, so they carry twice the load.
-set_load 0.05 [get_ports {sel clk unsel_start pre_a pre_b toggle}]
+set_load 0.05 [get_ports {sel clk unsel_start pre_a pre_b toggle ready}]
 set_load 0.10 [get_ports {pd pd_b}]
 
 set_output_delay -clock cmp -max 2.0 [all_outputs]

@@ -13,15 +13,18 @@ set nfet sky130_fd_pr__nfet_01v8
 # ------------------------------------------------------------------------------
 
 # resistor group on the left, MOS capacitors below the transistors on the
-# right, and the metal3 trunks beyond them
+# right, the MIM over the capacitors and resistors, and the metal3 trunks
+# beyond them with vdd nearest
 set res_ring  {0 0 11.5 116.4}
-set cap_ring  {13 0 49.6 67.1}
+set cap_ring  {13 16.4 49.6 67.1}
 set mos_ring  {13 68.5 49.6 90}
+set mim_x0    2.9
+set mim_y0    19.25
 set top_y     116.0
 
 set positions [dict create]
 set x 51.0
-foreach net {inp inn out vdd s1 s2 nb pd} {
+foreach net {vdd inp inn out s1 s2 nb pd} {
     dict set positions $net $x
     set x [expr {$x + 1.0}]
 }
@@ -66,20 +69,28 @@ foreach {index net offset} {1 s1 0.5 4 s2 -0.5} {
 ota::ring p {*}$res_ring
 
 # ------------------------------------------------------------------------------
-# MOS capacitors on inp: four rows of two, gates paired across inp buses
+# MOS capacitors on inp: a pair of rows with gates facing across one inp bus,
+# and a third row above them
 # ------------------------------------------------------------------------------
 
 set cap_x0 14.6
-set y0 1.8
-foreach level {0 1} {
-    set lower [ota::mos_row [list [list $nfet 15 a] [list $nfet 15 b]] 15 $cap_x0 $y0 up 2.2]
-    set y1 [expr {$y0 + 16.38}]
-    set upper [ota::mos_row [list [list $nfet 15 a] [list $nfet 15 b]] 15 $cap_x0 $y1 down 2.2]
+set cap_units [list [list $nfet 15 a] [list $nfet 15 b]]
+set y0 [expr {[lindex $cap_ring 1] + 1.8}]
+foreach facings {{up down} {up}} {
+    set rows {}
+    set y $y0
+    foreach facing $facings {
+        lappend rows [ota::mos_row $cap_units 15 $cap_x0 $y $facing 2.2] $facing $y
+        set y [expr {$y + 16.38}]
+    }
 
-    # vss buses outside the pair of rows, strips carried out to them
-    set bus_low  [expr {$y0 - 0.45}]
-    set bus_high [expr {$y1 + 15 + 0.45}]
-    foreach row [list $lower $upper] bus [list $bus_low $bus_high] {
+    # vss buses on the strip side of each row, strips carried out to them
+    foreach {row facing y} $rows {
+        if {$facing eq "up"} {
+            set bus [expr {$y - 0.45}]
+        } else {
+            set bus [expr {$y + 15 + 0.45}]
+        }
         ota::hwire metal1 $bus [lindex $cap_ring 0] [lindex $cap_ring 2] 0.4
         foreach name {a b} {
             foreach side {left right} {
@@ -89,17 +100,17 @@ foreach level {0 1} {
         }
     }
 
-    # inp bus over both rows of gate pads
-    set low_pad   [lindex [dict get [dict get $lower a] gate] 1]
-    set high_pad  [lindex [dict get [dict get $upper a] gate] 3]
-    set bus_right [expr {[dict get $lower _right] + 0.6}]
+    # inp bus over the gate pads of the rows
+    set low_pad   [lindex [dict get [dict get [lindex $rows 0] a] gate] 1]
+    set high_pad  [lindex [dict get [dict get [lindex $rows end-2] a] gate] 3]
+    set bus_right [expr {[dict get [lindex $rows 0] _right] + 0.6}]
     ota::rect metal1 $cap_x0 $low_pad $bus_right $high_pad
     set y [expr {($low_pad + $high_pad) / 2.0}]
     set x [expr {$bus_right - 0.16}]
     ota::via1 $x $y
     ota::exit_to inp $y $x $x
 
-    set y0 [expr {$y1 + 15 + 0.9}]
+    set y0 [expr {[lindex $rows end] + 15 + 0.9}]
 }
 
 ota::ring p {*}$cap_ring
@@ -165,6 +176,28 @@ ota::link_gates inp $y_inp [list [dict get $pair a1] [dict get $pair a2]]
 ota::link_gates inn [expr {$y_inp + 1.125}] [list [dict get $pair b1] [dict get $pair b2]]
 
 ota::ring p {*}$mos_ring
+
+# ------------------------------------------------------------------------------
+# Supply capacitor over the MOS capacitors
+# ------------------------------------------------------------------------------
+
+# Bottom plate (vdd) on metal3 straight to the vdd trunk. The top plate (inp)
+# leaves over its upper edge on metal4 and crosses the vdd trunk to its own,
+# because the bottom plate's metal4 contact strip lines the right side.
+set mim_side 45
+ota::mim $mim_side $mim_side $mim_x0 $mim_y0
+set mim_right [expr {$mim_x0 + $mim_side}]
+set mim_top   [expr {$mim_y0 + $mim_side}]
+set vdd_x [dict get $positions vdd]
+set inp_x [dict get $positions inp]
+set y_bottom [expr {$mim_top - 2}]
+set y_top    [expr {$mim_top + 1.2}]
+ota::rect metal3 [expr {$mim_right + 1}] [expr {$y_bottom - 1}] [expr {$vdd_x + 0.2}] [expr {$y_bottom + 1}]
+dict lappend ota::taps vdd $y_bottom
+ota::rect metal4 [expr {$mim_right - 3.5}] [expr {$mim_top - 1}] [expr {$mim_right - 2.5}] [expr {$y_top + 0.5}]
+ota::rect metal4 [expr {$mim_right - 3.5}] [expr {$y_top - 0.5}] [expr {$inp_x + 0.25}] [expr {$y_top + 0.5}]
+ota::via3 $inp_x $y_top
+dict lappend ota::taps inp $y_top
 
 # ------------------------------------------------------------------------------
 # Trunks, ring straps and ports

@@ -300,6 +300,6 @@ module germu_model #(
         .en(en), .cmp(cmp), .sel_late(sel_late), .unsel_late(unsel_late),
         .watchdog(watchdog), .sel(sel), .unsel_start(unsel_start),
         .pre_a(pre_a), .pre_b(pre_b), .toggle(toggle), .pd(pd), .pd_b(pd_b),
-        .clk(clk)
+        .clk(clk), .ready()
     );
 endmodule

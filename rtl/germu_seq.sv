@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// germu_seq.sv  Capacitor select, precharge and power-down logic
+// germu_seq.sv  Capacitor select, precharge, power-down and ready logic
 // -----------------------------------------------------------------------------
 
 module germu_seq (
@@ -15,10 +15,16 @@ module germu_seq (
     output logic toggle,
     output logic pd,
     output logic pd_b,
-    output logic clk
+    output logic clk,
+    output logic ready
 );
 
-    logic sel_q;
+    // comparator-ended toggles up to READY, 1 to 31
+    localparam int READY_TOGGLES = 14;
+
+    logic       sel_q;
+    logic [4:0] remaining_q;
+    logic       ready_q;
 
     // toggle event
     // A rising cmp toggles at once. While cmp stays high the watchdog pulses
@@ -47,5 +53,23 @@ module germu_seq (
     assign pd   = ~en;
     assign pd_b = en;
     assign clk  = sel;
+
+    // start-up count
+    // The count is clocked by cmp itself, so the watchdog's toggles, which
+    // come with no cmp edge, never advance it. A cmp edge inside a watchdog
+    // pulse toggles nothing and is masked as well. It counts down to zero,
+    // which keeps every output of the decrement in use whatever the count.
+    always_ff @(posedge cmp or negedge en) begin
+        if (!en) begin
+            remaining_q <= 5'(READY_TOGGLES - 1);
+            ready_q     <= 1'b0;
+        end else if (!watchdog && !ready_q) begin
+            remaining_q <= remaining_q - 1'b1;
+            ready_q     <= remaining_q == '0;
+        end
+    end
+
+    // EN gates READY as it gates the select.
+    assign ready = en & ready_q;
 
 endmodule

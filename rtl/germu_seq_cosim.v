@@ -27,7 +27,8 @@ module germu_seq_cosim (
     output wire toggle,
     output wire pd_n,
     output wire pd_b,
-    output wire clk
+    output wire clk,
+    output wire ready
 );
 
     wire pd;
@@ -47,7 +48,8 @@ module germu_seq_cosim (
         .toggle      (toggle),
         .pd          (pd),
         .pd_b        (pd_b),
-        .clk         (clk)
+        .clk         (clk),
+        .ready       (ready)
     );
 
 endmodule

@@ -6,7 +6,7 @@
 .include core.spice
 .include sequencer.spice
 
-.subckt germu VDDA VDDD VSS VREF EN CLK
+.subckt germu VDDA VDDD VSS VREF EN CLK READY
 
 * reference: ladder, V-to-I, I0 mirror, Vr1 buffer
 xreference  VDDA VSS VREF pd pd_b vr1b vr2 i0 ib_core ib_d1 ib_d2 ib_d3 reference
@@ -18,8 +18,8 @@ xcore       VDDA VSS pd pd_b i0 ib_core md ib_cmp core
 xramp       VDDA VDDD VSS vr1b md sel pre_a pre_b vc ramp
 xcomparator VDDA VSS vc vr2 ib_cmp pd pd_b cmp comparator
 
-* select, precharge and power-down
-xsequencer  VDDD VSS EN cmp ib_d1 ib_d2 ib_d3 sel pre_a pre_b pd pd_b CLK sequencer
+* select, precharge, power-down and ready
+xsequencer  VDDD VSS EN cmp ib_d1 ib_d2 ib_d3 sel pre_a pre_b pd pd_b CLK READY sequencer
 
 * estimated wire loads between blocks
 xwires     VSS i0 ib_core md ib_cmp vr1b vr2 vc cmp sel pre_a pre_b pd pd_b ib_d1 ib_d2 ib_d3

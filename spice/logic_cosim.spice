@@ -9,7 +9,7 @@
 * analog blocks see real gate loads and real edges and never an ideal source.
 
 .subckt germu_seq_io VDDD VSS en cmp sel_late unsel_late watchdog
-+        sel unsel_start pre_a pre_b toggle pd pd_b clk
++        sel unsel_start pre_a pre_b toggle pd pd_b clk ready
 
 * input buffers
 xin_en         en         VSS VSS VDDD VDDD en_b         sky130_fd_sc_hd__buf_1
@@ -21,11 +21,11 @@ xin_watchdog   watchdog   VSS VSS VDDD VDDD watchdog_b   sky130_fd_sc_hd__buf_1
 * input pin loads
 * The bridges load nothing, so each buffer carries the kit's tt pin
 * capacitance of the cells that it drives in the netlist, plus 2 fF of wire.
-cpin_en         en_b         VSS 16.4f
-cpin_cmp        cmp_b        VSS 3.5f
+cpin_en         en_b         VSS 36.4f
+cpin_cmp        cmp_b        VSS 14.2f
 cpin_sel_late   sel_late_b   VSS 3.6f
-cpin_unsel_late unsel_late_b VSS 3.5f
-cpin_watchdog   watchdog_b   VSS 4.4f
+cpin_unsel_late unsel_late_b VSS 3.6f
+cpin_watchdog   watchdog_b   VSS 9.1f
 
 * threshold at VDDD/2
 ehalf half VSS VDDD VSS 0.5
@@ -43,12 +43,12 @@ ain_watchdog   [%vd watchdog_b half] [dwatchdog]   bridge_in
 * stands for the cells' path from the input buffers to the outputs. 1 ns gives
 * the kit-cell netlist's 1.4 ns from cmp to sel at tt.
 alogic [den dcmp dsel_late dunsel_late dwatchdog]
-+      [dsel dunsel_start dpre_a dpre_b dtoggle dpd_n dpd_b dclk] logic_cells
++      [dsel dunsel_start dpre_a dpre_b dtoggle dpd_n dpd_b dclk dready] logic_cells
 .model logic_cells d_cosim (simulation="ivlng" sim_args=["$ROOT/build/seq/germu_seq.vvp"] delay=1e-9)
 
 * bridges out of Icarus, scaled to VDDD
-aout [dsel dunsel_start dpre_a dpre_b dtoggle dpd_n dpd_b dclk]
-+    [usel uunsel_start upre_a upre_b utoggle upd_n upd_b uclk] bridge_out
+aout [dsel dunsel_start dpre_a dpre_b dtoggle dpd_n dpd_b dclk dready]
++    [usel uunsel_start upre_a upre_b utoggle upd_n upd_b uclk uready] bridge_out
 .model bridge_out dac_bridge (out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p)
 bsel         sel_r         VSS v = v(VDDD, VSS) * v(usel)
 bunsel_start unsel_start_r VSS v = v(VDDD, VSS) * v(uunsel_start)
@@ -58,6 +58,7 @@ btoggle      toggle_r      VSS v = v(VDDD, VSS) * v(utoggle)
 bpd_n        pd_n_r        VSS v = v(VDDD, VSS) * v(upd_n)
 bpd_b        pd_b_r        VSS v = v(VDDD, VSS) * v(upd_b)
 bclk         clk_r         VSS v = v(VDDD, VSS) * v(uclk)
+bready       ready_r       VSS v = v(VDDD, VSS) * v(uready)
 
 * output buffers, pd restored from its complement
 xout_sel         sel_r         VSS VSS VDDD VDDD sel         sky130_fd_sc_hd__buf_2
@@ -68,5 +69,6 @@ xout_toggle      toggle_r      VSS VSS VDDD VDDD toggle      sky130_fd_sc_hd__bu
 xout_pd          pd_n_r        VSS VSS VDDD VDDD pd          sky130_fd_sc_hd__inv_2
 xout_pd_b        pd_b_r        VSS VSS VDDD VDDD pd_b        sky130_fd_sc_hd__buf_2
 xout_clk         clk_r         VSS VSS VDDD VDDD clk         sky130_fd_sc_hd__buf_2
+xout_ready       ready_r       VSS VSS VDDD VDDD ready       sky130_fd_sc_hd__buf_2
 
 .ends germu_seq_io

@@ -112,12 +112,9 @@ proc freq::half_period_faults {path threshold {periods 10} {tolerance 0.002}} {
     }
     set faults 0
     foreach level {high low} {
-        set sorted [lsort -real [dict get $halves $level]]
-        set count [llength $sorted]
-        set median [expr {$count % 2
-            ? [lindex $sorted [expr {$count / 2}]]
-            : ([lindex $sorted [expr {$count / 2 - 1}]] + [lindex $sorted [expr {$count / 2}]]) / 2.0}]
-        foreach half $sorted {
+        set lengths [dict get $halves $level]
+        set median [median $lengths]
+        foreach half $lengths {
             if {abs($half / $median - 1.0) > $tolerance} {
                 incr faults
             }
@@ -154,6 +151,217 @@ proc freq::wake {path threshold enable_time {periods 10} {tolerance 0.01}} {
         error "$path settles before enable"
     }
     return [expr {$end_of_first - $enable_time}]
+}
+
+# settling time
+# Time from enable to the end of the first run of `window` periods after
+# which the median of every such run lies within `tolerance` of the settled
+# period, here the median of the last ten. Settled periods scatter by up to
+# about 0.04 % with the solver's time step at the decisions, mostly as single
+# short periods, which medians pass over.
+proc freq::settle {path threshold enable_time {tolerance 1e-4} {window 5} {periods 10}} {
+    lassign [read_wave $path] times values
+    set edges [crossings $times $values $threshold]
+    if {[llength $edges] < $periods + 1} {
+        error "$path holds [expr {max([llength $edges] - 1, 0)}] periods, fewer than $periods"
+    }
+    set lengths [lmap start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {expr {$stop - $start}}]
+    set settled [median [lrange $lengths end-[expr {$periods - 1}] end]]
+
+    set first {}
+    for {set index [expr {[llength $lengths] - $window}]} {$index >= 0} {incr index -1} {
+        set run [median [lrange $lengths $index [expr {$index + $window - 1}]]]
+        if {abs($run / $settled - 1.0) > $tolerance} {
+            break
+        }
+        set first $index
+    }
+    if {$first eq ""} {
+        error "$path does not settle within [expr {100 * $tolerance}] % of its settled value"
+    }
+    set end_of_first [lindex $edges $first+$window]
+    if {$end_of_first < $enable_time} {
+        error "$path settles before enable"
+    }
+    return [expr {$end_of_first - $enable_time}]
+}
+
+proc freq::median {values} {
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    if {$count == 0} {
+        error "no values"
+    }
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+}
+
+# period error
+# The largest error, in %, of the whole periods between rising crossings that
+# end after `from` (bound end) or start at or after it (bound start), each
+# against the settled period, the mean of the last `periods`. Fewer than
+# `least` periods to judge fail.
+proc freq::period_error {edges from {bound end} {least 1} {periods 10}} {
+    if {$bound ni {end start}} {
+        error "bound is end or start, not $bound"
+    }
+    if {[llength $edges] < $periods + 1} {
+        error "[expr {max([llength $edges] - 1, 0)}] periods, fewer than $periods"
+    }
+    set last [lrange $edges end-$periods end]
+    set settled [expr {([lindex $last end] - [lindex $last 0]) / $periods}]
+    if {$settled <= 0} {
+        error "no time between the edges"
+    }
+
+    set worst 0.0
+    set count 0
+    foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
+        if {$bound eq "end" ? $stop <= $from : $start < $from} {
+            continue
+        }
+        set worst [expr {max($worst, abs(100.0 * (($stop - $start) / $settled - 1.0)))}]
+        incr count
+    }
+    if {$count < $least} {
+        error "$count periods [expr {$bound eq "end" ? "end after" : "start at or after"}] [format %.4g $from] s, fewer than $least"
+    }
+    return $worst
+}
+
+# falling crossings
+proc freq::falling {times values threshold} {
+    return [crossings $times [lmap value $values {expr {-$value}}] [expr {-$threshold}]]
+}
+
+# half periods
+# Every half period between successive crossings, as {start length level},
+# where a high half starts at a rising crossing.
+proc freq::half_periods {times values threshold} {
+    set edges [lsort -real -index 0 [concat \
+        [lmap time [crossings $times $values $threshold] {list $time high}] \
+        [lmap time [falling $times $values $threshold] {list $time low}]]]
+    set halves {}
+    foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
+        lassign $start start_time level
+        if {[lindex $stop 1] eq $level} {
+            error "two [expr {$level eq "high" ? "rising" : "falling"}] edges in a row at [format %.6g $start_time] s"
+        }
+        lappend halves [list $start_time [expr {[lindex $stop 0] - $start_time}] $level]
+    }
+    return $halves
+}
+
+# settled half periods
+# The mean high and the mean low half period over the last `periods` whole
+# periods, as a dict. High and low halves ramp on different capacitors, so
+# each level keeps its own value.
+proc freq::settled_halves {halves {periods 10}} {
+    set needed [expr {2 * $periods}]
+    if {[llength $halves] < $needed} {
+        error "[llength $halves] half periods, fewer than $needed"
+    }
+    set sums {high 0.0 low 0.0}
+    foreach half [lrange $halves end-[expr {$needed - 1}] end] {
+        lassign $half start length level
+        dict set sums $level [expr {[dict get $sums $level] + $length}]
+    }
+    return [dict map {level sum} $sums {expr {$sum / $periods}}]
+}
+
+# half-period error
+# The largest error, in %, of the half periods that start and end inside one
+# of `windows` ({start stop} pairs), each against the settled half period of
+# its own level. Fewer than `least` half periods to judge fail.
+proc freq::half_period_error {halves settled windows {least 1}} {
+    set worst 0.0
+    set count 0
+    foreach half $halves {
+        lassign $half start length level
+        set stop [expr {$start + $length}]
+        foreach window $windows {
+            lassign $window from until
+            if {$start >= $from && $stop <= $until} {
+                set worst [expr {max($worst, abs(100.0 * ($length / [dict get $settled $level] - 1.0)))}]
+                incr count
+                break
+            }
+        }
+    }
+    if {$count < $least} {
+        error "$count half periods to judge, fewer than $least"
+    }
+    return $worst
+}
+
+# high windows
+# The spans in which a signal lies above the threshold, as {start stop}
+# pairs, clipped to begin no earlier than `from`. A span still open at the
+# end of the record closes there.
+proc freq::high_windows {times values threshold {from -Inf}} {
+    set rising [crossings $times $values $threshold]
+    set falling [falling $times $values $threshold]
+    if {[lindex $values 0] >= $threshold} {
+        set rising [linsert $rising 0 [lindex $times 0]]
+    }
+    set windows {}
+    foreach start $rising {
+        set stop [lindex $times end]
+        foreach time $falling {
+            if {$time > $start} {
+                set stop $time
+                break
+            }
+        }
+        if {$stop > $from} {
+            lappend windows [list [expr {max($start, $from)}] $stop]
+        }
+    }
+    return $windows
+}
+
+# READY window
+# EN's first rising crossing, READY's first rising crossing, and the end of
+# the span in which READY must then stay high (EN's next falling crossing, or
+# the end of the record), as {enable ready stop}. READY must be low until EN
+# rises and must not fall while EN is high.
+proc freq::ready_window {enable_times enable_values ready_times ready_values threshold} {
+    set enable [lindex [crossings $enable_times $enable_values $threshold] 0]
+    if {$enable eq ""} {
+        error "EN never rises"
+    }
+    foreach time $ready_times value $ready_values {
+        if {$time >= $enable} {
+            break
+        }
+        if {$value >= $threshold} {
+            error "READY is high at [format %.6g $time] s, before EN rises at [format %.6g $enable] s"
+        }
+    }
+    set ready [lindex [crossings $ready_times $ready_values $threshold] 0]
+    if {$ready eq ""} {
+        error "READY never rises"
+    }
+    if {$ready < $enable} {
+        error "READY rises at [format %.6g $ready] s, before EN at [format %.6g $enable] s"
+    }
+
+    set stop [lindex $ready_times end]
+    foreach time [falling $enable_times $enable_values $threshold] {
+        if {$time > $enable} {
+            set stop [expr {min($stop, $time)}]
+            break
+        }
+    }
+    foreach time [falling $ready_times $ready_values $threshold] {
+        if {$time > $ready && $time < $stop} {
+            error "READY falls at [format %.6g $time] s while EN is high"
+        }
+    }
+    return [list $enable $ready $stop]
 }
 
 # settling time

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # -----------------------------------------------------------------------------
-# osc_post.tcl  Frequency, wake-up, t_d and precharge error of a run
+# osc_post.tcl  Frequency, wake-up, READY and t_d of a run
 # -----------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] record.tcl]
@@ -8,7 +8,6 @@ source [file join [file dirname [info script]] trim.tcl]
 
 set folder    $::env(SIGNOFF_DIR)
 set threshold [expr {$::env(SIGNOFF_VDD) / 2.0}]
-set settled   100e-6
 
 proc wave {name} {
     return [freq::read_wave [file join $::folder $name.txt]]
@@ -40,10 +39,28 @@ if {[catch {
 }
 puts [format "wake_us = %.3f" [expr {$wake * 1e6}]]
 
+# settling and READY
+# Each has its own row, so a figure that can't be taken is left out with its
+# reason, and its row fails for the missing figure while the others are kept.
+if {[catch {record::settle $folder {} $threshold} settle]} {
+    puts stderr "osc_post.tcl: settle_us not taken: $settle"
+} else {
+    puts [format "settle_us = %.3f" [expr {$settle * 1e6}]]
+}
+if {[catch {record::ready $folder {} $threshold} ready]} {
+    puts stderr "osc_post.tcl: ready_us and ready_error_pct not taken: $ready"
+} else {
+    lassign $ready delay worst
+    puts [format "ready_us = %.3f" [expr {$delay * 1e6}]]
+    puts [format "ready_error_pct = %.4f" $worst]
+}
+
 # t_d and precharge error
 # Both are figures that no row names, so a run where they can't be taken
 # still gives its frequency, and the reason is printed.
 if {[catch {
+    # both are taken over the ten measured periods
+    set settled [record::measured_start $folder {} $threshold]
     lassign [wave vc] times vc
     lassign [wave vr2] - vr2
     lassign [wave cmp] - cmp
@@ -73,7 +90,7 @@ if {[catch {
         }
     }
     if {[llength $delays] == 0} {
-        error "no comparator decision after [expr {$settled * 1e6}] us"
+        error "no comparator decision in the measured periods"
     }
     set t_d [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
 
@@ -92,7 +109,7 @@ if {[catch {
         }
     }
     if {[llength $errors] == 0} {
-        error "no toggle after [expr {$settled * 1e6}] us"
+        error "no toggle in the measured periods"
     }
     set worst [trim::worst $errors]
 } message]} {

@@ -7,8 +7,9 @@ source [file join [file dirname [info script]] deck.tcl]
 
 namespace eval runs {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable saved {clk xdut.xramp.ca xdut.xramp.cb xdut.vc xdut.vr1b vdda}
-    variable names {clk ca cb vc vr1b vdda}
+    variable saved {clk ready en xdut.xramp.ca xdut.xramp.cb xdut.vc xdut.vr1b vdda}
+    variable names {clk ready en ca cb vc vr1b vdda}
+    variable period_27 {tt 6.88e-6 ss 8.03e-6 ff 5.87e-6}
 }
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
@@ -20,8 +21,11 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
 # deck of one run
 # The oscillator bench is reused after the corner's head (deck::head). The
 # co-simulated logic is written in with the project's path, because signoff
-# does not read the decks that a command writes.
-proc runs::write_deck {tag temp vdd stop_time} {
+# does not read the decks that a command writes. A supply step, where given,
+# is a dict of start, fall (both in seconds) and the final supply `to`. It
+# takes the sources vdda, vddd and vdriver from vdd down to that value in a
+# straight line.
+proc runs::write_deck {tag temp vdd stop_time {step {}}} {
     variable root
     variable saved
     variable names
@@ -30,11 +34,33 @@ proc runs::write_deck {tag temp vdd stop_time} {
     set bench [read $channel]
     close $channel
 
-    # The bench's supply, analysis, saves and control block are replaced.
+    # supply step
+    set stepped {}
+    if {[llength $step] > 0} {
+        foreach key {start fall to} {
+            if {![dict exists $step $key]} {
+                error "a supply step needs start, fall and to: $step"
+            }
+        }
+        set start [dict get $step start]
+        set end [expr {$start + [dict get $step fall]}]
+        if {$start <= 0 || $end <= $start} {
+            error "a supply step must start after 0 s and take time: $step"
+        }
+        set wave [format "pwl(0 {vdd} %.9g {vdd} %.9g %s)" $start $end [dict get $step to]]
+    }
+
+    # The bench's supply, analysis, record length, saves and control block
+    # are replaced.
     set body {}
     set control 0
     set save 0
     foreach line [lrange [split $bench \n] 1 end] {
+        if {[llength $step] > 0
+                && [regexp -nocase {^\s*(vdda|vddd|vdriver)\s+(\S+)\s+(\S+)\s+\{vdd\}\s*$} $line -> name plus minus]} {
+            lappend stepped [string tolower $name]
+            set line "$name $plus $minus $wave"
+        }
         if {[regexp -nocase {^\s*\.control\M} $line]} {
             set control 1
         }
@@ -46,7 +72,7 @@ proc runs::write_deck {tag temp vdd stop_time} {
             continue
         }
         set save [regexp -nocase {^\s*\.save\M} $line]
-        if {$save || [regexp -nocase {^\s*(\.(tran|meas\w*|end)\M|\.param\s+vdd\s*=)} $line]} {
+        if {$save || [regexp -nocase {^\s*(\.(tran|meas\w*|end)\M|\.param\s+(vdd|record_\w+)\s*=|brecord\M)} $line]} {
             continue
         }
         if {[regexp {^\s*\.include\s+\.\./spice/logic_cosim\.spice} $line]} {
@@ -57,6 +83,10 @@ proc runs::write_deck {tag temp vdd stop_time} {
         }
         regsub {^(\s*\.include\s+)\.\./} $line "\\1$root/" line
         lappend body $line
+    }
+
+    if {[llength $step] > 0 && [lsort $stepped] ne {vdda vddd vdriver}} {
+        error "osc.sp holds the supplies [lsort $stepped] as {vdd} sources, not vdda, vddd and vdriver"
     }
 
     set deck [file join $folder $tag.sp]
@@ -78,13 +108,29 @@ proc runs::write_deck {tag temp vdd stop_time} {
     return $deck
 }
 
+# settled period
+# The period at 27 C is 6.88, 8.03 and 5.87 us at tt, ss and ff (trim sweeps
+# at 1.8 V) and grows as T^1.5. The process is the first two letters of the
+# corner's name.
+proc runs::period {temp} {
+    variable period_27
+    if {![info exists ::env(SIGNOFF_CORNER)]} {
+        error "runs.tcl runs under signoff: SIGNOFF_CORNER is not set"
+    }
+    set process [string range $::env(SIGNOFF_CORNER) 0 1]
+    if {![dict exists $period_27 $process]} {
+        error "no settled period for the corner $::env(SIGNOFF_CORNER)"
+    }
+    return [expr {[dict get $period_27 $process] * pow(($temp + 273.15) / 300.15, 1.5)}]
+}
+
 # record length
-# Wake-up plus twelve periods of the slowest process at that temperature,
-# taken as 120 kHz at 27 C falling as T^-1.5, so that every record holds the
-# ten settled periods that are measured.
+# Settling to 0.01 % (settle_us) plus eleven settled periods. In the trim
+# sweeps settling takes up to 75 us at 0 C and below and 0.5 us more for each
+# degree above 0 C, to which 10 us of margin is added.
 proc runs::stop_time {temp} {
-    set slowest [expr {120e3 * pow(($temp + 273.15) / 300.15, -1.5)}]
-    return [format %.0fu [expr {60.0 + 12e6 / $slowest}]]
+    set settle [expr {75e-6 + 0.5e-6 * max($temp, 0.0) + 10e-6}]
+    return [format %.0fu [expr {($settle + 11 * [period $temp]) * 1e6}]]
 }
 
 # parallel runs

@@ -61,6 +61,24 @@ foreach temp $temps {
     incr faults $count
 }
 puts "half_period_faults = $faults"
+
+# settling
+# The ten measured periods of every temperature must begin after it has
+# settled to 0.01 %, or else its record is too short. The count of such
+# records is printed. No row holds it, because at ss, 125 C single periods
+# scatter by 0.04 %, which keeps a settling of 0.01 % from being resolved.
+set unsettled {}
+foreach temp $temps {
+    if {[catch {record::settle_checked $folder [temp_tag $temp]_ $threshold} settle]} {
+        lappend unsettled $temp
+        puts stderr "trim_bench.tcl: $temp C: $settle"
+        continue
+    }
+    puts [format "settle_us_%s = %.3f" [temp_tag $temp] [expr {$settle * 1e6}]]
+}
+puts "unsettled_records = [llength $unsettled]"
+
+# frequency and junction bias
 foreach temp $temps {
     set prefix [temp_tag $temp]_
     dict set frequencies $temp [record::frequency $folder $prefix $threshold]

@@ -130,6 +130,230 @@ test freq-wake-before-enable {a clock that runs before enable fails} -body {
     freq::wake $work/early.txt 0.9 200e-6
 } -returnCodes error -match glob -result {*before enable*}
 
+# settling to 0.01 %
+# Three long periods, three within 1 % but not all within 0.01 %, then
+# settled ones. At 1 % the clock settles at the end of the fourth period,
+# and at 0.01 % at the end of the sixth.
+proc write_settling_clock {path period} {
+    set channel [open $path w]
+    set edge 10e-9
+    set start 1e-6
+    puts $channel [format "%.12e %.6f" 0.0 0.0]
+    foreach stretch [concat {1.5 1.3 1.1 1.003 1.0004 1.00005} [lrepeat 12 1.0]] {
+        set this_period [expr {$period * $stretch}]
+        set fall [expr {$start + 0.5 * $this_period}]
+        foreach {time value} [list $start 0.0 [expr {$start + $edge}] 1.8 $fall 1.8 [expr {$fall + $edge}] 0.0] {
+            puts $channel [format "%.12e %.6f" $time $value]
+        }
+        set start [expr {$start + $this_period}]
+    }
+    puts $channel [format "%.12e %.6f" $start 0.0]
+    close $channel
+}
+
+test freq-settle-fine {0.01 % settles at the end of the sixth period} -body {
+    set period [expr {1.0 / 150e3}]
+    write_settling_clock $work/settling.txt $period
+    set expected [expr {1e-6 + (1.5 + 1.3 + 1.1 + 1.003 + 1.0004 + 1.00005) * $period + 5e-9 - 0.5e-6}]
+    expr {abs([freq::wake $work/settling.txt 0.9 0.5e-6 10 1e-4] - $expected) < 1e-12}
+} -result 1
+
+test freq-settle-coarse {1 % settles two periods earlier on the same clock} -body {
+    set period [expr {1.0 / 150e3}]
+    write_settling_clock $work/settling.txt $period
+    set expected [expr {1e-6 + (1.5 + 1.3 + 1.1 + 1.003) * $period + 5e-9 - 0.5e-6}]
+    expr {abs([freq::wake $work/settling.txt 0.9 0.5e-6 10 1e-2] - $expected) < 1e-12}
+} -result 1
+
+test freq-settle-noisy {a clock whose last period is 0.02 % off never settles to 0.01 %} -body {
+    set channel [open $work/noisy.txt w]
+    set time 0.0
+    puts $channel "0.0 0.0"
+    foreach period [concat [lrepeat 11 1.0] 1.0002] {
+        puts $channel "[expr {$time + 0.001}] 1.0"
+        puts $channel "[expr {$time + 0.5}] 1.0"
+        puts $channel "[expr {$time + 0.501}] 0.0"
+        set time [expr {$time + $period}]
+        puts $channel "$time 0.0"
+    }
+    puts $channel "[expr {$time + 0.001}] 1.0"
+    close $channel
+    freq::wake $work/noisy.txt 0.5 0.0 10 1e-4
+} -returnCodes error -match glob -result {*no period within 0.01 %*}
+
+# period error
+# Edges of the periods listed, from time 0. The last ten periods are 1.0.
+proc edges_of {periods} {
+    set edges {0.0}
+    foreach period $periods {
+        lappend edges [expr {[lindex $edges end] + $period}]
+    }
+    return $edges
+}
+
+test freq-period-error-negative {a short period outweighs a smaller long one} -body {
+    set edges [edges_of [concat {1.0 1.02 0.97} [lrepeat 10 1.0]]]
+    expr {abs([freq::period_error $edges 0.5] - 3.0) < 1e-9}
+} -result 1
+
+test freq-period-error-positive {a long period outweighs a smaller short one} -body {
+    set edges [edges_of [concat {1.0 0.98 1.03} [lrepeat 10 1.0]]]
+    expr {abs([freq::period_error $edges 0.5] - 3.0) < 1e-9}
+} -result 1
+
+test freq-period-error-end {a period that ends after the start of the window counts} -body {
+    set edges [edges_of [concat {1.0 1.05 1.02} [lrepeat 10 1.0]]]
+    expr {abs([freq::period_error $edges 1.5 end] - 5.0) < 1e-9}
+} -result 1
+
+test freq-period-error-start {with bound start, the period running at the start does not count} -body {
+    set edges [edges_of [concat {1.0 1.05 1.02} [lrepeat 10 1.0]]]
+    expr {abs([freq::period_error $edges 1.5 start] - 2.0) < 1e-9}
+} -result 1
+
+test freq-period-error-before {a period that ends at the start of the window is left out} -body {
+    set edges [edges_of [concat {1.0 1.05 1.02} [lrepeat 10 1.0]]]
+    expr {abs([freq::period_error $edges 2.05 end] - 2.0) < 1e-9}
+} -result 1
+
+test freq-period-error-settled {the settled period is the mean of the last ten} -body {
+    set edges [edges_of [concat {1.1} [lrepeat 5 2.0] [lrepeat 5 2.2]]]
+    expr {abs([freq::period_error $edges 0.0] - 100.0 * (1.0 - 1.1 / 2.1)) < 1e-9}
+} -result 1
+
+test freq-period-error-least {fewer periods than asked for fail} -body {
+    set edges [edges_of [lrepeat 12 1.0]]
+    freq::period_error $edges 3.0 start 10
+} -returnCodes error -match glob -result {9 periods start at or after 3 s, fewer than 10}
+
+test freq-period-error-short {a record of fewer than ten periods fails} -body {
+    freq::period_error [edges_of [lrepeat 9 1.0]] 0.0
+} -returnCodes error -match glob -result {9 periods, fewer than 10}
+
+test freq-period-error-bound {an unknown bound fails} -body {
+    freq::period_error [edges_of [lrepeat 12 1.0]] 0.0 middle
+} -returnCodes error -match glob -result {bound is end or start*}
+
+# half periods
+test freq-half-periods {halves come with their start, length and level} -body {
+    freq::half_periods {0 1 2 3 4 5 6} {0.0 1.0 1.0 0.0 0.0 1.0 0.0} 0.5
+} -result {{0.5 2.0 high} {2.5 2.0 low} {4.5 1.0 high}}
+
+test freq-half-periods-low-first {a record that starts high begins with a low half} -body {
+    freq::half_periods {0 1 2 3 4} {1.0 0.0 0.0 1.0 0.0} 0.5
+} -result {{0.5 2.0 low} {2.5 1.0 high}}
+
+# Halves of `count` periods, high `high` and low `low` long, after the
+# halves in `lead`.
+proc halves_of {lead high low count} {
+    set halves {}
+    set time 0.0
+    set level high
+    foreach length [concat $lead [lrepeat $count $high $low]] {
+        lappend halves [list $time $length $level]
+        set time [expr {$time + $length}]
+        set level [expr {$level eq "high" ? "low" : "high"}]
+    }
+    return $halves
+}
+
+test freq-settled-halves {each level takes its own mean over the last ten periods} -body {
+    set settled [freq::settled_halves [halves_of {9.0 7.0} 2.0 3.0 10]]
+    expr {abs([dict get $settled high] - 2.0) < 1e-12 && abs([dict get $settled low] - 3.0) < 1e-12}
+} -result 1
+
+test freq-settled-halves-short {fewer than twenty halves fail} -body {
+    freq::settled_halves [halves_of {} 2.0 3.0 9]
+} -returnCodes error -match glob -result {18 half periods, fewer than 20}
+
+test freq-half-error-high {a long high half outweighs a smaller short low one} -body {
+    set halves [halves_of {2.03 2.97} 2.0 3.0 10]
+    expr {abs([freq::half_period_error $halves {high 2.0 low 3.0} {{0.0 100.0}}] - 1.5) < 1e-9}
+} -result 1
+
+test freq-half-error-low {a short low half outweighs a smaller long high one} -body {
+    set halves [halves_of {2.02 2.955} 2.0 3.0 10]
+    expr {abs([freq::half_period_error $halves {high 2.0 low 3.0} {{0.0 100.0}}] - 1.5) < 1e-9}
+} -result 1
+
+test freq-half-error-window {halves that start before a window or end after it are left out} -body {
+    set halves [halves_of {2.4 3.0 2.0 3.3} 2.0 3.0 10]
+    set windows {{1.0 7.3} {9.0 100.0}}
+    expr {abs([freq::half_period_error $halves {high 2.0 low 3.0} $windows] - 0.0) < 1e-9}
+} -result 1
+
+test freq-half-error-inside {a half that lies inside the window counts} -body {
+    set halves [halves_of {2.4 3.0 2.0 3.3} 2.0 3.0 10]
+    expr {abs([freq::half_period_error $halves {high 2.0 low 3.0} {{7.4 10.7}}] - 10.0) < 1e-9}
+} -result 1
+
+test freq-half-error-least {fewer halves than asked for fail} -body {
+    freq::half_period_error [halves_of {} 2.0 3.0 10] {high 2.0 low 3.0} {{46.0 100.0}} 2
+} -returnCodes error -match glob -result {1 half periods to judge, fewer than 2}
+
+# high windows
+test freq-high-windows {spans above the threshold} -body {
+    freq::high_windows {0 1 2 3 4 5 6} {0.0 1.0 1.0 0.0 0.0 1.0 1.0} 0.5
+} -result {{0.5 2.5} {4.5 6}}
+
+test freq-high-windows-from {spans are clipped to the start} -body {
+    freq::high_windows {0 1 2 3 4 5 6} {0.0 1.0 1.0 0.0 0.0 1.0 1.0} 0.5 1.0
+} -result {{1.0 2.5} {4.5 6}}
+
+test freq-high-windows-later {a span that ends before the start is dropped} -body {
+    freq::high_windows {0 1 2 3 4 5 6} {0.0 1.0 1.0 0.0 0.0 1.0 1.0} 0.5 3.0
+} -result {{4.5 6}}
+
+test freq-high-windows-high-start {a record that starts high opens a span at its start} -body {
+    freq::high_windows {0 1 2 3} {1.0 1.0 0.0 0.0} 0.5
+} -result {{0 1.5}}
+
+# READY window
+# EN rises at 2.0 and READY at 10.5, on one time axis of unit steps.
+proc ready_pair {ready_rise {ready_fall {}} {enable_fall {}}} {
+    set times {}
+    set enable {}
+    set ready {}
+    for {set time 0} {$time <= 20} {incr time} {
+        lappend times $time
+        lappend enable [expr {$time >= 2 && ($enable_fall eq "" || $time < $enable_fall) ? 1.0 : 0.0}]
+        lappend ready [expr {$time > $ready_rise && ($ready_fall eq "" || $time < $ready_fall) ? 1.0 : 0.0}]
+    }
+    return [list $times $enable $times $ready]
+}
+
+test freq-ready-window {EN, READY and the end of the record} -body {
+    freq::ready_window {*}[ready_pair 10] 0.5
+} -result {1.5 10.5 20}
+
+test freq-ready-window-late {a later READY is placed later} -body {
+    freq::ready_window {*}[ready_pair 14] 0.5
+} -result {1.5 14.5 20}
+
+test freq-ready-window-enable-falls {READY may fall once EN has fallen} -body {
+    freq::ready_window {*}[ready_pair 10 17 16] 0.5
+} -result {1.5 10.5 15.5}
+
+test freq-ready-window-falls {READY that falls while EN is high fails} -body {
+    freq::ready_window {*}[ready_pair 10 16] 0.5
+} -returnCodes error -match glob -result {READY falls at 15.5 s while EN is high}
+
+test freq-ready-window-never {READY that never rises fails} -body {
+    freq::ready_window {*}[ready_pair 30] 0.5
+} -returnCodes error -match glob -result {READY never rises}
+
+test freq-ready-window-early {READY high before EN fails} -body {
+    freq::ready_window {*}[ready_pair 0] 0.5
+} -returnCodes error -match glob -result {READY is high at 1 s, before EN*}
+
+test freq-ready-window-crossing {READY that crosses just before EN, between samples, fails} -body {
+    freq::ready_window {0 1 2 3} {0.0 0.0 1.0 1.0} {0 1 2 3} {0.0 0.2 1.0 1.0} 0.5
+} -returnCodes error -match glob -result {READY rises at 1.375 s, before EN at 1.5 s}
+
+test freq-ready-window-no-enable {EN that never rises fails} -body {
+    freq::ready_window {0 1 2} {0.0 0.0 0.0} {0 1 2} {0.0 1.0 1.0} 0.5
+} -returnCodes error -match glob -result {EN never rises}
+
 # settling
 # A first-order step of time constant tau reaches 1 % at tau ln(100).
 proc write_step {path tau final stop} {

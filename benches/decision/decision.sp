@@ -23,8 +23,9 @@ ven_in  en_in 0 pwl(0 0 0.5u 0 0.501u {vdd})
 xen     en_in 0 0 vdriver vdriver en sky130_fd_sc_hd__buf_1
 
 * macro, its clock loaded by a kit inverter
-xdut    vdda vddd 0 vref en clk germu
+xdut    vdda vddd 0 vref en clk ready germu
 xload   clk 0 0 vdriver vdriver clk_b sky130_fd_sc_hd__inv_1
+xload_ready ready 0 0 vdriver vdriver ready_b sky130_fd_sc_hd__inv_1
 
 .save v(clk) v(xdut.cmp) v(xdut.xsequencer.toggle) v(xdut.xsequencer.watchdog)
 .tran 10n 100u

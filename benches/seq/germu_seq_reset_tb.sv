@@ -16,26 +16,26 @@ module germu_seq_reset_slot (
     input  logic watchdog,
     output int   wrong
 );
-    logic sel, unsel_start, pre_a, pre_b, toggle, pd, pd_b, clk;
+    logic sel, unsel_start, pre_a, pre_b, toggle, pd, pd_b, clk, ready;
 
     germu_seq dut (
         .en(en), .cmp(cmp), .sel_late(sel_late), .unsel_late(unsel_late),
         .watchdog(watchdog), .sel(sel), .unsel_start(unsel_start),
         .pre_a(pre_a), .pre_b(pre_b), .toggle(toggle), .pd(pd), .pd_b(pd_b),
-        .clk(clk)
+        .clk(clk), .ready(ready)
     );
 
     // Outputs that are x, z or off their power-down value. toggle has no
     // power-down value of its own and must follow cmp and the watchdog.
-    logic [7:0] seen;
-    logic [7:0] expected;
+    logic [8:0] seen;
+    logic [8:0] expected;
 
-    assign seen     = {sel, unsel_start, pre_a, pre_b, toggle, pd, pd_b, clk};
-    assign expected = {1'b0, 1'b0, 1'b0, 1'b0, cmp & ~watchdog, 1'b1, 1'b0, 1'b0};
+    assign seen     = {sel, unsel_start, pre_a, pre_b, toggle, pd, pd_b, clk, ready};
+    assign expected = {1'b0, 1'b0, 1'b0, 1'b0, cmp & ~watchdog, 1'b1, 1'b0, 1'b0, 1'b0};
 
     always @(seen or expected) begin
         wrong = 0;
-        for (int bit_index = 0; bit_index < 8; bit_index++)
+        for (int bit_index = 0; bit_index < 9; bit_index++)
             if (seen[bit_index] !== expected[bit_index])
                 wrong++;
     end
@@ -47,6 +47,7 @@ endmodule
 
 module germu_seq_reset_tb;
     localparam int  COMBINATIONS = 16;
+    localparam int  READY_MOST   = 31;      // largest count READY can be set to
     localparam real SETTLE       = 5.0;
     localparam real TIME_LIMIT   = 1e6;
 
@@ -88,6 +89,7 @@ module germu_seq_reset_tb;
     logic       run_en;
     logic [3:0] run_inputs = 4'b0000;
     int         run_wrong;
+    int         toggle_counts [3] = '{0, 1, READY_MOST};
 
     germu_seq_reset_slot running (
         .en(run_en), .cmp(run_inputs[3]), .sel_late(run_inputs[2]),
@@ -139,11 +141,14 @@ module germu_seq_reset_tb;
         end
     endtask
 
-    // The running sequencer is toggled zero or one times, given each input
+    // The running sequencer is toggled zero times, once, or enough times for
+    // READY to be high at any count it can be set to, given each input
     // combination, and then EN is dropped.
     task automatic running_cases();
-        for (int toggles = 0; toggles < 2; toggles++)
+        foreach (toggle_counts[setting])
             for (int combination = 0; combination < COMBINATIONS; combination++) begin
+                int toggles;
+                toggles    = toggle_counts[setting];
                 run_inputs = 4'b0000;
                 run_en     = 1'b0;
                 #(SETTLE);
@@ -155,17 +160,17 @@ module germu_seq_reset_tb;
                     run_inputs[3] = 1'b0;
                     #(SETTLE);
                 end
-                if (running.sel !== toggles[0]) begin
+                if (running.sel !== toggles[0]
+                    || (toggles >= READY_MOST && running.ready !== 1'b1)) begin
                     unknown++;
-                    $display("FAIL reset: running state with sel %0d not reached at %.3f ns",
+                    $display("FAIL reset: running state after %0d toggles not reached at %.3f ns",
                              toggles, $realtime);
                 end
                 run_inputs = combination[3:0];
                 #(SETTLE);
                 run_en = 1'b0;
                 #(SETTLE);
-                tally(run_wrong, toggles ? "after EN low from sel 1" : "after EN low from sel 0",
-                      run_inputs);
+                tally(run_wrong, $sformatf("after EN low from %0d toggles", toggles), run_inputs);
                 run_inputs = ~run_inputs;
                 #(SETTLE);
                 tally(run_wrong, "with EN low after running", run_inputs);

@@ -30,13 +30,14 @@ module germu_seq_case #(
     localparam real SETTLE                = 5.0;
     localparam real NOTCH                 = 2.0;
     localparam real PULSE                 = 30.0;
+    localparam real PULSE_NOTCH           = 0.5;        // inside a watchdog pulse
     localparam real EDGE_TIMEOUT          = T_START * 1e9 + 5.0 * TW_NS + 20e3;
     localparam real HALF_PERIOD_TOLERANCE = 1e-4;       // relative
     localparam int  SKIP_EDGES            = 6;
     localparam int  MEASURE               = 4;
 
     logic en;
-    logic cmp, cmp_in, sel, unsel_start, pre_a, pre_b, toggle, pd, pd_b, clk;
+    logic cmp, cmp_in, sel, unsel_start, pre_a, pre_b, toggle, pd, pd_b, clk, ready;
     logic sel_late, unsel_late, watchdog;
     real  temp_c = 27.0;
     real  vdd = 1.8;
@@ -70,8 +71,13 @@ module germu_seq_case #(
         .en(en), .cmp(cmp_in), .sel_late(sel_late), .unsel_late(unsel_late),
         .watchdog(watchdog), .sel(sel), .unsel_start(unsel_start),
         .pre_a(pre_a), .pre_b(pre_b), .toggle(toggle), .pd(pd), .pd_b(pd_b),
-        .clk(clk)
+        .clk(clk), .ready(ready)
     );
+
+    // The count follows the design's own parameter.
+    int ready_toggles;
+
+    initial ready_toggles = dut.READY_TOGGLES;
 
     // =========================================================================
     // Check bookkeeping
@@ -202,6 +208,81 @@ module germu_seq_case #(
     end
 
     // =========================================================================
+    // READY after N comparator toggles
+    // =========================================================================
+
+    // Each decision is classed by its cause one time step later, when both
+    // edge times are known. A comparator decision comes with a rising cmp
+    // edge, a watchdog decision with the falling edge of a watchdog pulse.
+    // Decisions of an earlier enable are dropped.
+    realtime cmp_rose_at          = -1.0;
+    realtime watchdog_fell_at     = -1.0;
+    realtime ready_rose_at        = -1.0;
+    int      comparator_decisions = 0;
+    int      watchdog_decisions   = 0;
+    int      ready_rises          = 0;
+    int      enable_count         = 0;
+
+    always @(posedge cmp_in)   cmp_rose_at      = $realtime;
+    always @(negedge watchdog) watchdog_fell_at = $realtime;
+
+    task automatic class_decision();
+        realtime decided;
+        int      enable;
+        decided = $realtime;
+        enable  = enable_count;
+        #(STEP);
+        if (enable != enable_count)
+            return;
+        if (cmp_rose_at == decided)
+            comparator_decisions++;
+        else if (watchdog_fell_at == decided)
+            watchdog_decisions++;
+        else
+            verify(1'b0, "decision made by a cmp or a watchdog edge");
+        #(SELECT_CHECK);
+        if (enable == enable_count)
+            verify(ready === (comparator_decisions >= ready_toggles),
+                   "READY low before the Nth comparator toggle and high from it");
+    endtask
+
+    always @(posedge decision)
+        if (en === 1'b1)
+            fork class_decision(); join_none
+
+    // READY may rise only at the select edge of the Nth comparator toggle,
+    // and fall only with EN.
+    task automatic verify_ready_edge(input logic level);
+        realtime changed;
+        changed = $realtime;
+        #(2 * STEP);
+        if (level === 1'b1)
+            verify(en === 1'b1 && sel_moved == changed && cmp_rose_at == changed
+                   && comparator_decisions == ready_toggles,
+                   "READY rises at the select edge of the Nth comparator toggle");
+        else
+            verify(en_fell == changed, "READY falls only with EN");
+    endtask
+
+    always @(ready) begin
+        if (ready === 1'b1) begin
+            ready_rises++;
+            ready_rose_at = $realtime;
+        end
+        if (ready === 1'b1 || ready === 1'b0)
+            fork verify_ready_edge(ready); join_none
+        else
+            verify(1'b0, "READY never unknown");
+    end
+
+    always @(negedge en) begin
+        enable_count++;
+        comparator_decisions = 0;
+        watchdog_decisions   = 0;
+        ready_rises          = 0;
+    end
+
+    // =========================================================================
     // Half periods
     // =========================================================================
 
@@ -239,6 +320,16 @@ module germu_seq_case #(
             next_edge(seen);
     endtask
 
+    // The next select edge, where a missing one fails the check and restarts
+    // the oscillator.
+    task automatic expect_edge(input string failure, output bit seen);
+        next_edge(seen);
+        if (!seen) begin
+            verify(1'b0, failure);
+            restore();
+        end
+    endtask
+
     // A stopped oscillator is restarted from power-down, so that the cases
     // after it still run.
     task automatic restore();
@@ -255,12 +346,9 @@ module germu_seq_case #(
         bit      seen;
         realtime error;
         for (int edge_count = 0; edge_count < SKIP_EDGES + MEASURE; edge_count++) begin
-            next_edge(seen);
-            if (!seen) begin
-                verify(1'b0, {check, ": oscillator stopped"});
-                restore();
+            expect_edge({check, ": oscillator stopped"}, seen);
+            if (!seen)
                 return;
-            end
             if (edge_count >= SKIP_EDGES) begin
                 error = half_period - reference[half_sel];
                 verify((error < 0 ? -error : error) <= HALF_PERIOD_TOLERANCE * reference[half_sel],
@@ -275,7 +363,31 @@ module germu_seq_case #(
 
     task automatic verify_power_down(input string check);
         verify(sel === 1'b0 && pre_a === 1'b0 && pre_b === 1'b0 && unsel_start === 1'b0
-               && pd === 1'b1 && pd_b === 1'b0 && clk === 1'b0, check);
+               && pd === 1'b1 && pd_b === 1'b0 && clk === 1'b0 && ready === 1'b0, check);
+    endtask
+
+    // EN is dropped with READY high where a case reaches it, and READY must
+    // fall in the same time step.
+    task automatic drop_ready(input string check, input bit high);
+        if (high)
+            verify(ready === 1'b1, {check, ": READY high before EN falls"});
+        en = 1'b0;
+        #(STEP);
+        verify(ready === 1'b0, {check, ": READY falls with EN"});
+    endtask
+
+    // The oscillator runs on until N comparator toggles have been made since
+    // EN rose, and READY must then be high, having risen once.
+    task automatic verify_ready_restart(input string check);
+        bit seen;
+        while (comparator_decisions < ready_toggles) begin
+            expect_edge({check, ": oscillator stopped before READY"}, seen);
+            if (!seen)
+                return;
+        end
+        #(SELECT_CHECK + STEP);
+        verify(ready === 1'b1 && ready_rises == 1,
+               {check, ": READY high after N comparator toggles"});
     endtask
 
     // =========================================================================
@@ -319,12 +431,9 @@ module germu_seq_case #(
         bit seen;
         string check;
         check = {"comparator stuck high ", phase};
-        next_edge(seen);
-        if (!seen) begin
-            verify(1'b0, {check, ": no toggle to start from"});
-            restore();
+        expect_edge({check, ": no toggle to start from"}, seen);
+        if (!seen)
             return;
-        end
         #(offset);
         stuck_last = $realtime;
         stuck = 1'b1;
@@ -347,12 +456,9 @@ module germu_seq_case #(
             PRECHARGE: check = "EN low during a precharge";
             CMP_HIGH:  check = "EN low while cmp is high";
         endcase
-        next_edge(seen);
-        if (!seen) begin
-            verify(1'b0, {check, ": no toggle to start from"});
-            restore();
+        expect_edge({check, ": no toggle to start from"}, seen);
+        if (!seen)
             return;
-        end
         #(offset);
         case (phase)
             RAMP:      reached = cmp_in === 1'b0 && pre_a === 1'b0 && pre_b === 1'b0;
@@ -360,19 +466,20 @@ module germu_seq_case #(
             CMP_HIGH:  reached = cmp_in === 1'b1;
         endcase
         verify(reached, {check, ": phase reached"});
-        en = 1'b0;
-        #(SETTLE);
+        drop_ready(check, 1'b1);
+        #(SETTLE - STEP);
         verify_power_down({check, ": outputs at power-down"});
         #(low_time - SETTLE);
         verify_power_down({check, ": outputs held at power-down"});
         en = 1'b1;
         verify_recovery({check, ", EN high again"});
+        verify_ready_restart({check, ", EN high again"});
     endtask
 
     // EN drops while the core is still starting and cmp has not yet moved.
     task automatic drop_during_start(input real offset, input real low_time);
-        en = 1'b0;
-        #(SETTLE);
+        drop_ready("EN low before a start-up", 1'b1);
+        #(SETTLE - STEP);
         verify_power_down("EN low before a start-up: outputs at power-down");
         #(low_time - SETTLE);
         en = 1'b1;
@@ -383,32 +490,98 @@ module germu_seq_case #(
         #(low_time - SETTLE);
         en = 1'b1;
         verify_recovery("EN low during start-up, EN high again");
+        verify_ready_restart("EN low during start-up, EN high again");
     endtask
 
     // EN falls and rises with the comparator held high, so that only the
     // watchdog can restart the loop.
     task automatic drop_while_stuck(input real length, input real low_time);
         bit seen;
-        next_edge(seen);
-        if (!seen) begin
-            verify(1'b0, "EN low while cmp is stuck: no toggle to start from");
-            restore();
+        expect_edge("EN low while cmp is stuck: no toggle to start from", seen);
+        if (!seen)
             return;
-        end
         #(500.0);
         stuck_last = $realtime;
         stuck = 1'b1;
         #(length);
-        en = 1'b0;
-        #(SETTLE);
+        drop_ready("EN low while cmp is stuck", 1'b1);
+        #(SETTLE - STEP);
         verify_power_down("EN low while cmp is stuck: outputs at power-down");
         #(low_time - SETTLE);
         en = 1'b1;
         #(length);
         verify($realtime - stuck_last <= RESTART_MAX,
                "EN low while cmp is stuck: restarted after EN high");
+        verify(ready === 1'b0 && watchdog_decisions > 0,
+               "EN low while cmp is stuck: READY low through the watchdog toggles");
         stuck = 1'b0;
         verify_recovery("EN low while cmp is stuck, released");
+        verify_ready_restart("EN low while cmp is stuck, released");
+    endtask
+
+    // A cmp edge inside a watchdog pulse toggles nothing, and the toggle at
+    // the end of the pulse is the watchdog's.
+    logic notch_pulses = 1'b0;
+
+    always @(posedge watchdog)
+        if (notch_pulses && stuck) begin
+            inject_level = 1'b0;
+            inject_on    = 1'b1;
+            stuck        = 1'b0;
+            #(PULSE_NOTCH);
+            inject_level = 1'b1;
+            stuck        = 1'b1;
+            inject_on    = 1'b0;
+        end
+
+    // The comparator is held high from enable, so that the watchdog makes the
+    // first toggles, as at a start from cold capacitors. READY must stay low
+    // through them and rise after N comparator toggles once cmp is released.
+    task automatic start_stuck(input int toggles, input bit notch, input string check);
+        bit seen;
+        drop_ready(check, 1'b0);
+        stuck = 1'b1;
+        #(1000.0 - STEP);
+        en = 1'b1;
+        stuck_last = $realtime;
+        notch_pulses = notch;
+        while (watchdog_decisions < toggles) begin
+            next_edge(seen);
+            if (!seen) begin
+                notch_pulses = 1'b0;
+                verify(1'b0, {check, ": watchdog stopped"});
+                restore();
+                return;
+            end
+        end
+        notch_pulses = 1'b0;
+        #(SELECT_CHECK + STEP);
+        verify(ready === 1'b0 && comparator_decisions == 0,
+               $sformatf("%0s: READY low through %0d watchdog toggles", check, toggles));
+        stuck = 1'b0;
+        verify_recovery({check, ", released"});
+        verify_ready_restart({check, ", released"});
+    endtask
+
+    // EN falls after half the count and rises again, so that READY must wait
+    // for N new comparator toggles.
+    task automatic drop_while_counting(input real low_time);
+        bit seen;
+        drop_ready("EN low while counting", 1'b0);
+        #(low_time - STEP);
+        en = 1'b1;
+        while (comparator_decisions < ready_toggles / 2) begin
+            expect_edge("EN low while counting: no toggle to start from", seen);
+            if (!seen)
+                return;
+        end
+        #(SELECT_CHECK + STEP);
+        verify(ready === 1'b0, "EN low while counting: READY low at half the count");
+        drop_ready("EN low while counting", 1'b0);
+        #(low_time - STEP);
+        en = 1'b1;
+        verify_recovery("EN low while counting, EN high again");
+        verify_ready_restart("EN low while counting, EN high again");
     endtask
 
     // =========================================================================
@@ -447,6 +620,8 @@ module germu_seq_case #(
         start_reference(started);
 
         if (started) begin
+            verify_ready_restart("start from enable");
+
             // second cmp edge after a toggle
             foreach (edge_offsets[index])
                 inject_second_edge(edge_offsets[index], index % 2);
@@ -462,6 +637,12 @@ module germu_seq_case #(
             drop_enable(CMP_HIGH,  20.0,         3000.0);
             drop_during_start(5000.0, 2000.0);
             drop_while_stuck(2500.0, 2000.0);
+
+            // READY against watchdog toggles
+            start_stuck(2 * ready_toggles + 1, 1'b0, "comparator stuck high from enable");
+            start_stuck(2 * ready_toggles + 1, 1'b1, "cmp edges inside watchdog pulses");
+            start_stuck(ready_toggles / 2, 1'b0, "start with watchdog toggles");
+            drop_while_counting(2000.0);
         end
 
         done = 1'b1;

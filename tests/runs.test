@@ -1,0 +1,52 @@
+# -----------------------------------------------------------------------------
+# runs.test  Tests of the decks of whole-oscillator runs
+# -----------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set work [makeDirectory runs_work]
+set env(SIGNOFF_DIR)     $work
+set env(SIGNOFF_HEADER)  [file join $work header.spice]
+set env(SIGNOFF_NETLIST) [file join $work cells.spice]
+source [file join [file dirname [info script]] .. tcl runs.tcl]
+
+proc deck_lines {path pattern} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return [regexp -all -inline -line $pattern $text]
+}
+
+# supplies
+test runs-steady {without a step the supplies stay at vdd} -body {
+    set deck [runs::write_deck plain 27 1.8 180u]
+    deck_lines $deck {^(vdda|vddd|vdriver)\s.*$}
+} -match glob -result {{vdda * 0 {vdd}} vdda {vddd * 0 {vdd}} vddd {vdriver * 0 {vdd}} vdriver}
+
+test runs-step {a step takes every supply from vdd to its end value} -body {
+    set deck [runs::write_deck step 27 1.8 200u {start 100e-6 fall 5e-6 to 1.62}]
+    lmap {line name} [deck_lines $deck {^(vdda|vddd|vdriver)\s.*$}] {set line}
+} -result {{vdda vdda 0 pwl(0 {vdd} 0.0001 {vdd} 0.000105 1.62)} {vddd vddd 0 pwl(0 {vdd} 0.0001 {vdd} 0.000105 1.62)} {vdriver vdriver 0 pwl(0 {vdd} 0.0001 {vdd} 0.000105 1.62)}}
+
+test runs-step-later {a later and slower step is placed as given} -body {
+    set deck [runs::write_deck late 27 1.8 300u {start 150e-6 fall 10e-6 to 1.7}]
+    lindex [deck_lines $deck {^vdda\s.*$}] 0
+} -result {vdda vdda 0 pwl(0 {vdd} 0.00015 {vdd} 0.00016 1.7)}
+
+test runs-step-record {the deck keeps its head, analysis and records} -body {
+    set deck [runs::write_deck step 27 1.8 200u {start 100e-6 fall 5e-6 to 1.62}]
+    list [deck_lines $deck {^\.param vdd=.*$}] [deck_lines $deck {^\.tran .*$}] \
+        [llength [deck_lines $deck {^wrdata .*step_(clk|ready|en)\.txt v\((clk|ready|en)\)$}]]
+} -result {{{.param vdd=1.8}} {{.tran 100n 200u}} 9}
+
+test runs-step-incomplete {a step without its end value fails} -body {
+    runs::write_deck bad 27 1.8 200u {start 100e-6 fall 5e-6}
+} -returnCodes error -match glob -result {a supply step needs start, fall and to*}
+
+test runs-step-backwards {a step that takes no time fails} -body {
+    runs::write_deck bad 27 1.8 200u {start 100e-6 fall 0 to 1.62}
+} -returnCodes error -match glob -result {a supply step must start after 0 s and take time*}
+
+removeDirectory runs_work
+cleanupTests

@@ -118,8 +118,8 @@ Yosys (with read_slang), OpenROAD with the OpenROAD flow scripts under
 run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
 
-The oscillator at the typical corner, printing frequency, wake-up time and
-supply current (about 5 CPU minutes):
+The oscillator at the typical corner, printing frequency, wake-up time,
+settling time, READY's delay and supply current (about 5 CPU minutes):
 
 ```
 make osc
@@ -136,7 +136,10 @@ CI runs `bash .ci/run`, which installs what is missing and calls `make check`.
 `make flow` takes the sequencer through the stock OpenROAD flow alone, with
 its outputs in build/flow.
 `make test` runs the Tcl tests alone and `make osc CORNER=ss_cold` runs the
-oscillator at another corner. Four targets run outside CI and record what
+oscillator at another corner. Besides the oscillator, make check runs a
+supply step from 1.8 V to 1.62 V in 5 µs at every corner (bench step), and
+every whole-circuit record holds its corner's settling to 0.01 % and eleven
+settled periods. Four targets run outside CI and record what
 they printed, failures too: `make crossings` runs each block's shortest bench
 and the oscillator, with a 260 us record, at the corner crossings
 (doc/crossings_record.txt), `make decision` runs the sequencer's decisions
@@ -169,6 +172,7 @@ The macro `germu` (spice/germu.spice) has these ports.
 | VREF | input | 1.2 V | ladder reference, from the node's reference |
 | EN | input | VDDD logic | high runs, low is deep shutdown |
 | CLK | output | VDDD logic | oscillator output |
+| READY | output | VDDD logic | rises once the start is over, low while EN is low |
 
 ## 5 Files
 
