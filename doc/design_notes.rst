@@ -408,9 +408,14 @@ its fix. Figures come from schematic simulations at the corner named.
    with wake-up and the settled period unchanged. The two corners pull
    opposite ways, so no single share brings all three within 2 %. OA2 now
    holds six of its eight 15/15 MOS capacitors on D3 to VSS and a 45 x 45 um
-   MIM capacitor (about 4.1 pF) from D3 to VDDA. The remaining error follows
-   OA1's supply rejection, whose cure is an output stage that the supply
-   does not drive through Cc.
+   MIM capacitor (about 4.1 pF) from D3 to VDDA. With OA2 drawn and
+   extracted, the step bench (step at 90 us) gives a largest period error
+   of +1.33, -2.42 and +3.53 % at tt, ss_cold and ff_hot, and 40 us after
+   the step every period lies within 0.015, 0.026 and 0.150 % of the
+   settled one. OA2's crossover in its own configuration moved from 26.7,
+   23.8 and 25.5 kHz to 25.6, 22.1 and 25.0 kHz. The remaining error
+   follows OA1's supply rejection, whose cure is an output stage that the
+   supply does not drive through Cc.
 
 4.13 READY count
    READY rises at the 14th comparator-ended toggle. In the oscillator runs

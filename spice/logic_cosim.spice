@@ -21,11 +21,11 @@ xin_watchdog   watchdog   VSS VSS VDDD VDDD watchdog_b   sky130_fd_sc_hd__buf_1
 * input pin loads
 * The bridges load nothing, so each buffer carries the kit's tt pin
 * capacitance of the cells that it drives in the netlist, plus 2 fF of wire.
-cpin_en         en_b         VSS 36.4f
+cpin_en         en_b         VSS 35.8f
 cpin_cmp        cmp_b        VSS 14.2f
 cpin_sel_late   sel_late_b   VSS 3.6f
 cpin_unsel_late unsel_late_b VSS 3.6f
-cpin_watchdog   watchdog_b   VSS 9.1f
+cpin_watchdog   watchdog_b   VSS 10.6f
 
 * threshold at VDDD/2
 ehalf half VSS VDDD VSS 0.5

@@ -9,14 +9,6 @@ source [file join [file dirname [info script]] .. tcl record.tcl]
 set work [makeDirectory record_work]
 
 # synthetic records
-proc lsequence {count} {
-    set values {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend values $index
-    }
-    return $values
-}
-
 # A level that changes at each of `changes` (times from 0, 2 ns edges)
 # between 0 and 1.8 V, starting low, up to `stop`.
 proc write_levels {path changes stop} {
@@ -132,7 +124,7 @@ test record-settle-checked-never {a last period 0.02 % long never settles to 0.0
 # within 0.01 % of the settled one.
 test record-settle-window-outliers {single short periods are passed over} -body {
     set outlying {}
-    foreach index [lsequence 24] {
+    for {set index 0} {$index < 24} {incr index} {
         set scale [expr {$index % 4 == 3 ? 1.0 - 600e-6 : 1.0}]
         lappend outlying [expr {3.4e-6 * $scale}] [expr {3.424e-6 * $scale}]
     }

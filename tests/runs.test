@@ -48,5 +48,32 @@ test runs-step-backwards {a step that takes no time fails} -body {
     runs::write_deck bad 27 1.8 200u {start 100e-6 fall 0 to 1.62}
 } -returnCodes error -match glob -result {a supply step must start after 0 s and take time*}
 
+# record length
+test runs-record-typical {settling and eleven periods at tt, 27 C} -body {
+    set env(SIGNOFF_CORNER) tt
+    runs::stop_time 27
+} -result 174u
+
+test runs-record-slow-hot {ss at 125 C holds a longer record than tt} -body {
+    set env(SIGNOFF_CORNER) ss_cold
+    list [runs::stop_time 125] [expr {abs([runs::period 125] / (8.03e-6 * pow(398.15 / 300.15, 1.5)) - 1.0) < 1e-9}]
+} -result {282u 1}
+
+test runs-record-cold {below 0 C the settling stays at 75 us} -body {
+    set env(SIGNOFF_CORNER) ff_hot
+    list [runs::stop_time -40] [runs::stop_time -12.5]
+} -result {129u 137u}
+
+test runs-record-unknown {a corner of no known process fails} -body {
+    set env(SIGNOFF_CORNER) nokit_corner
+    runs::stop_time 27
+} -returnCodes error -result {no settled period for the corner nokit_corner}
+
+test runs-record-dropped {the bench's own record length is left out} -body {
+    set env(SIGNOFF_CORNER) tt
+    set deck [runs::write_deck plain 27 1.8 [runs::stop_time 27]]
+    list [llength [deck_lines $deck {^(brecord|\.param record_).*$}]] [deck_lines $deck {^\.tran .*$}]
+} -result {0 {{.tran 100n 174u}}}
+
 removeDirectory runs_work
 cleanupTests

@@ -19,7 +19,8 @@ plot run.'/ca.txt' u ($1*1e6):2 w l lw 1.5 t 'C_A', \
      run.'/vr1b.txt' u ($1*1e6):2 w l t 'vr1b'
 
 set xlabel "time (us)"
-set title "Enable and clock output"
+set title "Enable, clock and READY"
 plot run.'/en.txt' u ($1*1e6):2 w l t 'EN', \
-     run.'/clk.txt' u ($1*1e6):2 w l lw 1.5 t 'CLK'
+     run.'/clk.txt' u ($1*1e6):2 w l lw 1.5 t 'CLK', \
+     run.'/ready.txt' u ($1*1e6):($2*0.9) w l lw 2 t 'READY (scaled 0.9)'
 unset multiplot
