@@ -32,8 +32,8 @@ input at each toggle. VR, Vr1 and Vr2 are taps of one ladder on VREF, so f
 follows µn·Cox/C_MIM·VREF and holds no threshold voltage to first order.
 
 The figures of this datasheet come from transistor-level ngspice runs of
-`signoff run signoff/germu.toml` in the CI run of commit 76472de on a clean
-clone (SIGNOFF PASS), in which the five drawn cells (nmos_array, pmos_mirror,
+`signoff run signoff/germu.toml` in the CI run of commit 63ea172 on a clean
+clone (SIGNOFF OPEN, with only the supply step's own rows open), in which the five drawn cells (nmos_array, pmos_mirror,
 ota1, ota2 and i0_mirror) are simulated from their extracted layout and every
 other block from its schematic, unless a figure is marked as coming from the
 real-number model or names another run.
@@ -104,27 +104,27 @@ five drawn cells extracted and every other block as schematic.
      - extracted core, osc bench
    * - Spread from mismatch, σ/mean, 20 seeds
      - at most 2 %
-     - 1.39 %
+     - 1.48 %
      - tt
      - extracted core, osc bench
    * - Residual after trim, -40 to 125 C, 1.8 V
      - within ±1 %
-     - 0.0043, 0.0253, 0.0181 %
+     - 0.0049, 0.0362, 0.0206 %
      - tt, ss_cold, ff_hot
      - extracted core, trim bench
    * - Supply sensitivity, 1.62 to 1.98 V
      - at most 2 %/V
-     - 0.152, 0.570, 0.199 %/V
+     - 0.166, 0.582, 0.183 %/V
      - tt, ss_cold, ff_hot
      - extracted core, supply bench
    * - Enable to a period within 1 % of settled
      - at most 100 µs
-     - 31.3, 37.5, 51.3 µs
+     - 32.1, 44.3, 51.5 µs
      - tt, ss_cold, ff_hot
      - extracted core, osc bench
    * - Supply current, running
      - at most 60 µA
-     - 23.25 µA
+     - 23.23 µA
      - tt
      - extracted core, osc bench
    * - Power-down current, analog blocks
@@ -134,7 +134,7 @@ five drawn cells extracted and every other block as schematic.
      - extracted core, pd bench
    * - Model agreement on frequency
      - within 1 %
-     - 0.149, 0.158, 0.226 %
+     - 0.206, 0.167, 0.271 %
      - tt, ss_cold, ff_hot
      - model against extracted core, model bench
 
@@ -147,10 +147,10 @@ Each feedback loop is shown stable with its real load by an AC injection
 =============================================  ===========  ===================  ====
 Parameter                                      Limit        tt, ss_cold, ff_hot  Unit
 =============================================  ===========  ===================  ====
-Phase margin, OA1 loop (R0 at VR)              at least 45  61.9, 65.7, 54.4     deg
-Phase margin, OA2 loop (core's own)            at least 45  93.4, 89.8, 97.4     deg
+Phase margin, OA1 loop (R0 at VR)              at least 45  62.0, 65.8, 54.4     deg
+Phase margin, OA2 loop (core's own)            at least 45  96.2, 92.8, 99.7     deg
 Phase margin, reference loops (least)          at least 45  59.5, 52.6, 57.6     deg
-Core start-up from EN to 1 % of its current    at most 50   17.2, 25.6, 16.0     µs
+Core start-up from EN to 1 % of its current    at most 50   18.0, 32.5, 24.7     µs
 =============================================  ===========  ===================  ====
 
 4.3 Other figures
@@ -163,13 +163,43 @@ are measured.
 Figure                               tt, ss_cold, ff_hot        Unit    Bench
 ===================================  =========================  ======  ==========
 Comparator delay t_d                 160, 124, 210              ns      osc
-t_d share of a half period           4.65, 4.51, 4.71           %       osc
+t_d share of a half period           4.65, 4.50, 4.71           %       osc
 Charge shared at a toggle, δ/ΔV      1.90, 1.70, 2.08           %       model
 Ramp capacitance per capacitor       14.97, 16.78, 13.26        pF      model
 Precharge error at a toggle          0.008, 0.021, -0.001       mV      osc
 Half-period faults in ten periods    0, 0, 0                    count   osc
 Largest junction forward bias        -473.8 to -474.7           mV      osc
 ===================================  =========================  ======  ==========
+
+4.4 Start, READY and supply step
+--------------------------------
+
+Rows of the project's own hold the start and the response to a supply step.
+The table gives them with the stretch row on wake-up. settle_us is taken on
+medians of five periods, because single periods scatter by up to 0.04 % with
+the solver's time step. The step bench takes VDDA and VDDD from 1.8 V to
+1.62 V in 5 µs at 90 µs, at every corner.
+
+===============================================  ============  =====================  ====
+Parameter                                        Limit         tt, ss_cold, ff_hot    Unit
+===============================================  ============  =====================  ====
+Enable to a period within 1 % (stretch)          at most 30    32.1, 44.3, 51.5       µs
+Enable to settling within 0.01 %                 at most 160   87.1, 115.9, 114.0     µs
+Enable to READY                                  at most 100   49.3, 47.1, 55.9       µs
+Half-period error while READY is high            at most 1     0.052, 0.245, 0.268    %
+Period error after the supply step               at most 2     1.33, 2.43, 3.50       %
+Period error from 40 µs after the step           at most 0.1   0.007, 0.024, 0.142    %
+Half-period error after the step, READY high     at most 2     1.45, 3.02, 3.71       %
+===============================================  ============  =====================  ====
+
+The stretch row on wake-up, the step error at ss_cold and ff_hot and the
+recovery at ff_hot are not met, and stand on the pending list with their
+attempts. OA1's output lags a falling supply through its Miller capacitor, and
+the MIM capacitor from D3 to VDDA in OA2 returns most of the charge that M3
+then loses, but not at every corner. At the corner crossings (make crossings,
+doc/crossings_record.txt) READY rises 36.2 to 72.0 µs after EN, the latest at
+ff with high passives (88.7 kHz), with the half periods within 0.26 % of their
+settled values from then on.
 
 5 Operation
 ===========
@@ -238,13 +268,13 @@ from -40 C to 125 C, with the run or calculation behind it.
      - After trim
      - Run or calculation
    * - Mirror mismatch and offsets
-     - ±0.055 %
-     - Before trim the spread is 1.39 % of f (σ, osc bench over 20 seeds),
+     - ±0.070 %
+     - Before trim the spread is 1.48 % of f (σ, osc bench over 20 seeds),
        and the core's share 0.92 % (make mismatch). Trimmed alone over the
-       20 seeds, the model's largest residual ranges from 0.071 to 0.165 %
-       against 0.112 % without mismatch (make model-mismatch,
+       20 seeds, the model's largest residual ranges from 0.095 to 0.197 %
+       against 0.127 % without mismatch (make model-mismatch,
        doc/model_mismatch_record.txt, and make model-records at tt), so
-       mismatch moves it by at most 0.053 %.
+       mismatch moves it by at most 0.070 %.
    * - Comparator offset drift and delay
      - in the rows above and below
      - t_d falls from 4.68 % of the half period at -40 C to 4.49 % at 125 C
@@ -259,15 +289,16 @@ from -40 C to 125 C, with the run or calculation behind it.
        kit's MIM model has no temperature coefficient.
    * - Supply
      - ±0.05 %
-     - 0.570 %/V at worst (supply bench, ss_cold) over ±0.09 V.
+     - 0.582 %/V at worst (supply bench, ss_cold) over ±0.09 V.
    * - Fit residual
-     - ±0.025 %
+     - ±0.036 %
      - Largest residual of the transistors over the three corners (trim
-       bench, ss_cold). The model gives 0.11 % every 5 C (make
+       bench, ss_cold). The model gives 0.10 to 0.17 % every 5 C (make
        model-records), which holds its own error in the shape of f(T), since
-       it sits 0.10 to 0.26 % above the transistors over temperature.
+       it sits 0.13 to 0.53 % above the transistors over temperature, most
+       at ss, 125 C.
    * - **Total**
-     - **±0.13 %**
+     - **±0.16 %**
      - Linear sum of the rows.
 
 7.2 Node-level accuracy
@@ -276,23 +307,23 @@ from -40 C to 125 C, with the run or calculation behind it.
 The firmware applies the law at the temperature that the node's sensor
 reports, so the sensor's error adds the frequency's slope times that error.
 The specification gives the slope as 0.5 to 0.65 % per degree. The law's own
-slope ``|B|/T`` is 0.64 %/C at -40 C and 0.37 %/C at 125 C for B = -1.477 to
--1.485 (make model-records), so the worst temperature is -40 C, where it reaches
+slope ``|B|/T`` is 0.64 %/C at -40 C and 0.37 %/C at 125 C for B = -1.472 to
+-1.484 (make model-records), so the worst temperature is -40 C, where it reaches
 the top of the specification's range.
 
 The table gives the node-level accuracy at -40 C, the worst temperature, as
-the budget's ±0.13 % plus 0.65 %/C times the sensor's error.
+the budget's ±0.16 % plus 0.65 %/C times the sensor's error.
 
 ==================  ==================
 Sensor error (C)    Node accuracy (%)
 ==================  ==================
-±0.25               ±0.29
-±0.5                ±0.46
-±1.0                ±0.78
-±1.5                ±1.11
+±0.25               ±0.32
+±0.5                ±0.49
+±1.0                ±0.81
+±1.5                ±1.14
 ==================  ==================
 
-A sensor accurate to ±1.0 C keeps the node within ±0.78 %, and the node stays
+A sensor accurate to ±1.0 C keeps the node within ±0.81 %, and the node stays
 within ±1 % for a sensor error of up to ±1.3 C.
 
 8 Real-number model
@@ -300,7 +331,9 @@ within ±1 % for a sensor error of up to ±1.3 C.
 
 rtl/germu_model.sv models the macro in SystemVerilog with real numbers. It
 takes EN, the temperature and the supply, and gives CLK with the modelled
-period and wake-up. Its sequencer is the synthesisable germu_seq. Each ramp
+period and wake-up. Its sequencer is the synthesisable germu_seq, whose READY
+is left inside the model, since the model bench judges the frequency alone.
+Each ramp
 discharges one capacitor C from V1 by a current that follows the capacitor's
 voltage, I(v) = I_BOTTOM + g·(v − V2), and the comparator rises T_D after the
 crossing of V2. The current follows temperature as a power law with curvature
@@ -328,9 +361,9 @@ The table below gives the model against the transistors at each corner.
 =========  ==================  ==============  ===========  ==============
 Corner     Transistors (kHz)   Model (kHz)     Error (%)    Model wake (µs)
 =========  ==================  ==============  ===========  ==============
-tt         145.40              145.61          0.149        39.3
-ss_cold    181.83              182.12          0.158        39.4
-ff_hot     111.87              112.12          0.226        55.6
+tt         145.39              145.69          0.206        42.4
+ss_cold    181.82              182.12          0.167        43.5
+ff_hot     111.87              112.17          0.271        59.3
 =========  ==================  ==============  ===========  ==============
 
 9 Sequencer
@@ -362,10 +395,10 @@ run.
 ==================================  ========  =====================
 Figure                              Limit     Result
 ==================================  ========  =====================
-Failed checks of the testbench      0         0 of 11,114
+Failed checks of the testbench      0         0 of 20,834
 Unknown outputs after reset         0         0 (RTL and kit cells)
-Worst setup slack, routed           ≥ 0 ns    0.361 ns
-Worst hold slack, routed            ≥ 0 ns    0.278 ns
+Worst setup slack, routed           ≥ 0 ns    0.219 ns
+Worst hold slack, routed            ≥ 0 ns    0.289 ns
 Routing violations                  0         0
 ==================================  ========  =====================
 

@@ -369,18 +369,19 @@ its fix. Figures come from schematic simulations at the corner named.
 
 4.11 Period scatter and the settling figure
    Single settled periods of one record scatter by up to 170 ppm about their
-   mean at tt and up to 400 ppm at ss, 125 C (trim runs with 300 us records),
-   mostly as single periods a few nanoseconds short, from the solver's time
-   step at the decisions. A settling criterion of 0.01 % on single periods
-   therefore ends at the last such excursion. settle_us is taken on runs of
-   five periods: the end of the first run after which the median of every
-   run of five lies within 0.01 % of the median of the last ten periods. In
-   the trim sweeps of the committed design at 1.8 V it was 61.6 to 73.1 us
-   at and below 0 C and grew to 115 to 135 us at 105 and 125 C, and at ss,
-   125 C the scatter kept it from settling to 0.01 % within 300 us. Every
-   whole-circuit record is sized from those sweeps, as settling (75 us up to
-   0 C, 0.5 us more for each degree above, and 10 us of margin) plus eleven
-   periods, which makes the records at the hot end longer than before.
+   mean at tt and up to 400 ppm at ss, 125 C (trim runs of commit 8265a00
+   with 300 us records), mostly as single periods a few nanoseconds short,
+   from the solver's time step at the decisions. A settling criterion of
+   0.01 % on single periods therefore ends at the last such excursion.
+   settle_us is taken on runs of five periods: the end of the first run
+   after which the median of every run of five lies within 0.01 % of the
+   median of the last ten periods. In the trim sweeps of commit 8265a00 at
+   1.8 V it was 61.6 to 79.5 us at and below 0 C and grew to 111 to 135 us
+   at 105 and 125 C, and at ss, 125 C the scatter kept it from settling to
+   0.01 % within 300 us. Every whole-circuit record is sized from those
+   sweeps, as settling (75 us up to 0 C, 0.5 us more for each degree above,
+   and 10 us of margin) plus eleven periods, which makes the records at the
+   hot end longer than before.
 
    The medians of five still wander by about 100 ppm, so the figure is set
    by where that wander last crosses 0.01 %, and it moves with the record's
@@ -388,7 +389,12 @@ its fix. Figures come from schematic simulations at the corner named.
    247.9 us at ss_cold and 221.3 us at ss with low passives, against
    110.4 us at ss_cold in the osc bench's 146 us record. The frequency, the
    mean of ten periods, scatters by only about 30 ppm, so the records are
-   sized by the estimate above and not by each run's own figure.
+   sized by the estimate above and not by each run's own figure. The trim
+   bench counts the temperatures whose ten measured periods begin before
+   their own settle_us (unsettled_records). In the CI run of commit a36a23f
+   it gave 0, 3 and 2 at tt, ss_cold and ff_hot, and in that of commit
+   63ea172, whose logic differs only by 1.5 fF of input load, 0, 4 and 0,
+   which shows how much of the figure is the wander.
 
 4.12 Supply step
    With VDDA and VDDD taken from 1.8 to 1.62 V in 5 us at 60 us (tt) or
@@ -409,17 +415,17 @@ its fix. Figures come from schematic simulations at the corner named.
    opposite ways, so no single share brings all three within 2 %. OA2 now
    holds six of its eight 15/15 MOS capacitors on D3 to VSS and a 45 x 45 um
    MIM capacitor (about 4.1 pF) from D3 to VDDA. With OA2 drawn and
-   extracted, the step bench (step at 90 us) gives a largest period error
-   of +1.33, -2.42 and +3.53 % at tt, ss_cold and ff_hot, and 40 us after
-   the step every period lies within 0.015, 0.026 and 0.150 % of the
-   settled one. OA2's crossover in its own configuration moved from 26.7,
+   extracted, the step bench (step at 90 us, CI run of commit 63ea172)
+   gives a largest period error of +1.33, -2.43 and +3.50 % at tt, ss_cold
+   and ff_hot, and 40 us after the step every period lies within 0.007,
+   0.024 and 0.142 % of the settled one. OA2's crossover in its own configuration moved from 26.7,
    23.8 and 25.5 kHz to 25.6, 22.1 and 25.0 kHz. The remaining error
    follows OA1's supply rejection, whose cure is an output stage that the
    supply does not drive through Cc.
 
 4.13 READY count
    READY rises at the 14th comparator-ended toggle. In the oscillator runs
-   of the committed design at the fastest crossing (ss, -40 C, 1.62 V, low
+   of commit 8265a00 at the fastest crossing (ss, -40 C, 1.62 V, low
    resistors and capacitors, 229.6 kHz, no watchdog toggles), the half
    periods were within 1 % of their settled values from the 11th toggle,
    and at the slowest (ff, 125 C, 1.98 V, high resistors and capacitors,
