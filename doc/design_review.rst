@@ -258,9 +258,9 @@ The table gives the cases found in the first cut, in the same form.
 ===================================
 
 The table gives the cases found in the built specification, in the same
-form. Their figures come from the CI run named in the README, on the
-schematic with the five drawn cells extracted, unless a row names another
-run.
+form. Each failing case gives the figures that the review found, and each
+test or run the figures of the CI run named in the README, on the schematic
+with the five drawn cells extracted.
 
 .. list-table::
    :header-rows: 1
@@ -286,10 +286,11 @@ run.
        taken on medians of five periods because single periods scatter by
        up to 0.04 % (section 4.11), and each record is sized to settling
        plus eleven periods.
-     - Rows osc_settling (at most 160 us) and wake; wake_stretch, the 50 us
-       aim for settle_us and the trim's settling at ss, 125 C stand on
-       signoff/pending with their best figures. CI prints each bench's
-       transient iterations.
+     - Rows osc_settling (at most 160 us: 87.1, 115.9 and 114.0 us) and
+       wake (32.1, 44.3 and 51.5 us). wake_stretch, the 50 us aim for
+       settle_us and the trim records whose settling is not resolved stand
+       on signoff/pending with their best figures. CI prints each bench's
+       transient iterations (7.33 million in all).
    * - R4.2
      - A supply step from 1.8 to 1.62 V in 5 us shortened the next periods
        by 11 % at tt, and the period took 40 us to recover.
@@ -298,9 +299,11 @@ run.
        M3 loses current and D3 integrates it (design notes, section 4.12).
        A 45 x 45 um MIM capacitor from D3 to VDDA now holds about 27 % of
        D3's capacitance in OA2 and returns that charge as the supply falls.
-     - Bench step at tt, ss_cold and ff_hot with rows step_error (2 %),
-       step_recovery (0.1 %), step_half_period_faults and step_ready_error
-       (2 %). The corners that miss stand on signoff/pending.
+     - Bench step at tt, ss_cold and ff_hot with rows step_error (2 %:
+       1.33, 2.43 and 3.50 %), step_recovery (0.1 %: 0.007, 0.024 and
+       0.142 %), step_half_period_faults (0) and step_ready_error (2 %:
+       1.45, 3.02 and 3.71 %). The corners that miss stand on
+       signoff/pending.
    * - R4.3
      - CLK starts with watchdog runts of about 1 us, which a firmware
        interval counter started at EN would count.
@@ -308,9 +311,10 @@ run.
      - The sequencer's READY output rises at the select edge of the 14th
        comparator-ended toggle, ignores watchdog toggles and falls with EN
        (design notes, section 4.13).
-     - The sequencer testbench and reset test, the flow, rows osc_ready
-       (100 us) and osc_ready_error (1 %) at every corner, step_ready_error,
-       and make crossings (doc/crossings_record.txt).
+     - The sequencer testbench (0 of 20,834 checks failed) and reset test,
+       the flow, rows osc_ready (100 us: 49.3, 47.1 and 55.9 us) and
+       osc_ready_error (1 %: 0.27 % at worst), step_ready_error, and make
+       crossings (36.2 to 72.0 us, doc/crossings_record.txt).
    * - R4.4
      - The missed stretch row wake_stretch stood on signoff/pending only
        inside another item's reason.
