@@ -441,6 +441,52 @@ its fix. Figures come from schematic simulations at the corner named.
    parasitics. The count now runs down to zero from 13, which uses every
    output of the decrement.
 
+4.14 Run cost: step control at the decisions, and the machine's load
+   A further attempt on the step control was run on copies of the CI run's
+   osc deck at tt (commit 63ea172, the five drawn cells extracted, 174 us),
+   one at a time on an otherwise idle machine. As it stands the deck took
+   101,908 iterations (12,552 accepted and 4,979 rejected points) and 91.5 s
+   of analysis, with f = 145.4012 kHz, t_d = 159.7 ns and no half-period
+   fault.
+
+   * xtrtol = 7 cut the iterations to 36,820, but one 100 ns step (the step
+     limit) crossed the comparator's whole decision: cmp went from 0 to
+     1.795 V within it, t_d fell to 120.9 ns, f moved by -0.30 % and two
+     half periods were faults. The charge tolerance does not see the snap
+     of the comparator's output stage, whose nodes hold 1 to 2 fF.
+   * A voltage-controlled switch on each input bridge's node, whose own
+     step control shortens the steps as its control nears VDDD/2, changed
+     nothing (37,043 iterations, two faults): the edge is crossed in one
+     step before the switch sees it move.
+   * xtrtol = 7 with chgtol and abstol divided by 7 gave 49,497 iterations
+     and eight faults; xtrtol = 3 gave 55,999 iterations and ten faults.
+   * A step limit of 10, 20 or 40 ns with xtrtol = 7 gave 82,501, 51,739
+     and 46,622 iterations, with f moved by -0.07 and -0.27 % or nine
+     faults; the 10 ns run took 128 s of wall time against 95 s, because it
+     holds more points. xtrtol = 3 with 20 ns gave 68,520 iterations and f
+     moved by -0.025 %, but settle_us rose from 80.2 to 162.8 us.
+   * trtol = 1 with a 20 ns step limit gave 99,150 iterations and f moved by
+     -0.028 %, which is the deck's own sensitivity to its step limit.
+
+   No setting cut the iterations without moving f by more than the
+   0.01 % that the records resolve or adding faults, so the step control
+   was not changed.
+
+   The machine's load was measured with 40 us copies of the same deck. One
+   alone took 24.1 s of analysis; eight at once took 23.2 to 29.4 s each;
+   16 at once 52.8 to 61.8 s, against 48 s for a fair share; 24 at once 103
+   to 112 s, against 72 s, so with three runs a core the machine does only
+   two thirds of its work. In the CI run of commit 63ea172, 17 to 19 ngspice
+   processes ran at once for most of the sign-off (read from the end times
+   and elapsed times in the run logs), because the trim bench ran three at
+   each corner beside sign-off's eight benches, and the last of the trim's
+   three waves ran nearly alone. The command benches now start a further
+   ngspice process only while fewer ngspice processes than cores run on
+   the machine (the first always starts), and queue their longest records
+   first; the trim bench may run all nine temperatures at once where cores
+   are free. The runs and their results are the same; only their order and
+   overlap change.
+
 5 Mismatch
 ==========
 

@@ -135,24 +135,72 @@ proc runs::stop_time {temp} {
 
 # parallel runs
 # Each case is {tag temperature supply}. Up to `workers` ngspice processes
-# run at once, one thread each.
+# run at once, one thread each. The longest records start first, so that the
+# last to end is a short one.
 proc runs::run_all {cases workers} {
     set jobs {}
     foreach case $cases {
         lassign $case tag temp vdd
-        lappend jobs [list $tag [write_deck $tag $temp $vdd [stop_time $temp]] $temp]
+        set stop [stop_time $temp]
+        lappend jobs [list $tag [write_deck $tag $temp $vdd $stop] $temp [string trimright $stop u]]
     }
-    run_decks $jobs $workers
+    run_decks [lmap job [lsort -real -decreasing -index 3 $jobs] {lrange $job 0 2}] $workers
+}
+
+# machine load
+# Sign-off runs up to one bench a core, and a command bench starts its own
+# ngspice processes beside them. With three runs a core, each took half as
+# long again as its fair share of the machine (Germu design notes, section
+# 4.14), so a bench starts a further process only while fewer ngspice
+# processes than cores run on the machine.
+# Its first process always starts. The count is read from /proc; where there
+# is none it is zero, and `workers` alone sets how many run. The results are
+# the same either way, since every run is a process of its own.
+proc runs::ngspice_count {} {
+    set count 0
+    foreach path [glob -nocomplain -directory /proc -types d {[0-9]*}] {
+        if {[catch {open [file join $path comm] r} channel]} {
+            continue
+        }
+        set name [string trim [read $channel]]
+        close $channel
+        if {$name eq "ngspice"} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# nproc takes OMP_NUM_THREADS as its answer where it is set, and sign-off sets
+# it to 1 for every tool, so it is left out here.
+proc runs::cores {} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count]
+            || ![string is integer -strict $count] || $count < 1} {
+        error "the number of cores can't be read (nproc: $count)"
+    }
+    return $count
+}
+
+# Whether one more process may start, with `running` of this bench's own and
+# `busy` ngspice processes on the machine.
+proc runs::may_start {running workers busy cores} {
+    if {$running == 0} {
+        return 1
+    }
+    return [expr {$running < $workers && $busy < $cores}]
 }
 
 # Each job is {tag deck temperature}, and writes TAG.log in the run folder.
-# A job's temperature is checked in its log.
+# A job's temperature is checked in its log. While a job waits for a core,
+# the machine is looked at again every two seconds.
 proc runs::run_decks {jobs workers} {
     set queue $jobs
+    set cores [cores]
     set ::runs::running 0
     set ::runs::failures {}
     while {[llength $queue] > 0 || $::runs::running > 0} {
-        while {$::runs::running < $workers && [llength $queue] > 0} {
+        while {[llength $queue] > 0
+                && [may_start $::runs::running $workers [ngspice_count] $cores]} {
             lassign [lindex $queue 0] tag deck
             set queue [lrange $queue 1 end]
             set log [file join $::env(SIGNOFF_DIR) $tag.log]
@@ -161,7 +209,9 @@ proc runs::run_decks {jobs workers} {
             fileevent $pipe readable [list runs::finish $pipe $tag]
             incr ::runs::running
         }
+        set look [after 2000 {set ::runs::running $::runs::running}]
         vwait ::runs::running
+        after cancel $look
     }
     if {[llength $::runs::failures] > 0} {
         error "ngspice failed in [join $::runs::failures {, }]"

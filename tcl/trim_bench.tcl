@@ -16,7 +16,6 @@ if {[info exists ::env(GERMU_FIT_POLY)] && ![file exists [file join $here batch_
 
 set trim_temps  {-27 105}
 set sweep_temps {-40 -12.5 15 42.5 70 97.5 125}
-set workers     [expr {[info exists ::env(GERMU_TRIM_WORKERS)] ? $::env(GERMU_TRIM_WORKERS) : 3}]
 
 if {![info exists ::env(SIGNOFF_VDD)]} {
     puts stderr "trim_bench.tcl runs under signoff: SIGNOFF_VDD is not set"
@@ -45,7 +44,10 @@ proc write_poly {path coefficients corner} {
     close $channel
 }
 
+# Every temperature may run at once; runs::run_decks starts a further one only
+# while the machine has a core free.
 set temps [concat $trim_temps $sweep_temps]
+set workers [expr {[info exists ::env(GERMU_TRIM_WORKERS)] ? $::env(GERMU_TRIM_WORKERS) : [llength $temps]}]
 runs::run_all [lmap temp $temps {list [temp_tag $temp] $temp $vdd}] $workers
 
 # records

@@ -75,5 +75,43 @@ test runs-record-dropped {the bench's own record length is left out} -body {
     list [llength [deck_lines $deck {^(brecord|\.param record_).*$}]] [deck_lines $deck {^\.tran .*$}]
 } -result {0 {{.tran 100n 174u}}}
 
+# scheduling
+test runs-start-first {a bench's first run starts whatever the machine's load} -body {
+    runs::may_start 0 3 40 8
+} -result 1
+
+test runs-start-free {a further run starts while a core is free} -body {
+    list [runs::may_start 1 3 7 8] [runs::may_start 1 3 8 8] [runs::may_start 3 3 2 8]
+} -result {1 0 0}
+
+test runs-count {the machine's ngspice processes are counted} -body {
+    set count [runs::ngspice_count]
+    expr {[string is integer -strict $count] && $count >= 0}
+} -result 1
+
+test runs-cores {the machine's cores are read, whatever OMP_NUM_THREADS says} -setup {
+    set saved [array get env OMP_NUM_THREADS]
+    set env(OMP_NUM_THREADS) 1
+} -body {
+    expr {[runs::cores] == [exec env -u OMP_NUM_THREADS nproc]}
+} -cleanup {
+    unset env(OMP_NUM_THREADS)
+    array set env $saved
+} -result 1
+
+test runs-longest-first {the longest records are queued first} -setup {
+    set env(SIGNOFF_CORNER) tt
+    rename runs::run_decks saved_run_decks
+    proc runs::run_decks {jobs workers} {
+        set ::queued [list [lmap job $jobs {lindex $job 0}] [llength [lindex $jobs 0]] $workers]
+    }
+} -body {
+    runs::run_all {{cold -40 1.8} {hot 125 1.8} {warm 42.5 1.8} {mild 15 1.8}} 2
+    set queued
+} -cleanup {
+    rename runs::run_decks {}
+    rename saved_run_decks runs::run_decks
+} -result {{hot warm mild cold} 3 2}
+
 removeDirectory runs_work
 cleanupTests
