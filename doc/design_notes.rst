@@ -487,6 +487,60 @@ its fix. Figures come from schematic simulations at the corner named.
    are free. The runs and their results are the same; only their order and
    overlap change.
 
+4.15 Settling, fourth attempt: a faster D3 loop
+   Copies of the CI run's osc decks at tt, ss_cold and ff_hot (commit
+   63ea172) with the core's nodes saved show where the time goes. At ff_hot
+   D3 - A reaches -106 mV of its settled -112 mV by 15 us, and the period is
+   still 7 % short at 20 us, 1.5 % at 45 us and 0.05 % at 80 us: the last
+   millivolts of D3 - A move the period by 0.5 to 1 % each (12 mV for 6.5 %
+   at ff_hot between 20 and 50 us, 1.8 mV for 1.8 % at tt between 25 and
+   40 us), and they settle with the loop's time constant. Even a preset of
+   D3 to within 1 mV would leave the period 0.5 to 1 % off, which a loop of
+   about 10 us then takes some 45 us to bring within 0.01 %. The loop itself is overdamped: OA2's margin was 96, 93 and
+   100 degrees at a crossover of 26, 23 and 26 kHz (stab bench), well under
+   the plan's limit of 50 kHz.
+
+   Two, three and four of OA2's six 15/15 capacitors on D3 were taken out of
+   the extracted OA2 in those decks (the MIM to VDDA kept):
+
+   * stab bench: margins of 84, 84 and 85, 75, 77 and 75, and 63, 68 and 61
+     degrees at crossovers of 31, 28 and 29, 35, 32 and 32, and 40, 37 and
+     35 kHz at tt, ss_cold and ff_hot;
+   * single periods within 0.01 % from about 68 and 98 us at tt and ff_hot
+     before, from about 46 and 70 us with three taken out, and from 60 and
+     70 us with four, and the largest half-period error while READY is high
+     fell from 0.05, 0.24 and 0.27 % to 0.01 to 0.05 %;
+   * the start rings harder: with three taken out, the periods at ff_hot ran
+     +38 % and -34 % at 28 and 34 us before they settled, and wake_us went
+     from 32.1, 44.3 and 51.5 us to 37.2, 35.6 and 58.8 us;
+   * the supply step (step bench, MIM 45 x 45 um) gave a largest period
+     error of 1.52, 4.59 and 4.34 % with three taken out (1.33, 2.43 and
+     3.50 % before) and 1.83, 5.38 and 5.39 % with four, but every period
+     was within 0.02 % of the settled one 40 us after the step at every
+     corner (0.14 % at ff_hot before). A smaller MIM moved the error from
+     ss_cold to ff_hot: 38 x 38 um gave 4.49, 8.74 and 1.68 %, 32 x 32 um
+     9.06, 12.47 and 2.55 %.
+
+   OA2 now holds four 15 x 11.25 um capacitors, the gate area of three
+   15/15 ones, in the two facing rows of its layout, and keeps the MIM.
+   Drawn and extracted, its own configuration gives a crossover of 30.9 to
+   34.4 kHz, and in the whole circuit (scratch copies as above, and
+   signoff sim of the stab, core_step and startup benches at the three
+   corners) the margins are 74.6 to 76.9 degrees, the core's step response
+   settles in 7.7 to 8.9 us without ringing, and the core starts in 22.7 to
+   32.0 us. The trim sweeps at the three corners (signoff sim of the trim
+   bench) gave settle_us of 43.2 to 94.2 us at tt, 50.9 to 79.4 us at ss up
+   to 70 C and 36.3 to 80.5 us at ff, against 68.8 to 130.0, 86.4 to 146.8
+   and 62.3 to 137.5 us before, so the records now take 55 us of settling
+   at 0 C and below and 0.5 us more for each degree above, with 10 us of
+   margin, 20 us less than before. At ss_cold, 1.62 V, the oscillator took
+   90.6 us, and that record stays at 146 us.
+
+   The trade is the supply step: its error at ss_cold and ff_hot grows by
+   about 2 and 1 points, and READY's error after it with them, while its
+   recovery is met at every corner. Its cure stays an OA1 output stage that
+   the supply does not drive through Cc (section 4.12).
+
 5 Mismatch
 ==========
 

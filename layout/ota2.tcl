@@ -69,14 +69,14 @@ foreach {index net offset} {1 s1 0.5 4 s2 -0.5} {
 ota::ring p {*}$res_ring
 
 # ------------------------------------------------------------------------------
-# MOS capacitors on inp: a pair of rows with gates facing across one inp bus,
-# and a third row above them
+# MOS capacitors on inp: a pair of rows with gates facing across one inp bus
 # ------------------------------------------------------------------------------
 
 set cap_x0 14.6
-set cap_units [list [list $nfet 15 a] [list $nfet 15 b]]
+set cap_l  11.25
+set cap_units [list [list $nfet $cap_l a] [list $nfet $cap_l b]]
 set y0 [expr {[lindex $cap_ring 1] + 1.8}]
-foreach facings {{up down} {up}} {
+foreach facings {{up down}} {
     set rows {}
     set y $y0
     foreach facing $facings {
@@ -118,7 +118,7 @@ ota::ring p {*}$cap_ring
 # Substrate taps between the two columns, on local interconnect only so that
 # the inp buses cross them. No point of the wide diffusions is then farther
 # than 15 um from a tap (LU.2).
-ota::tap_column [expr {$cap_x0 + 15.58 + 1.1}] [lindex $cap_ring 1] [lindex $cap_ring 3]
+ota::tap_column [expr {$cap_x0 + $cap_l + 0.58 + 1.1}] [lindex $cap_ring 1] [lindex $cap_ring 3]
 
 # ------------------------------------------------------------------------------
 # Pull-down on inp

@@ -126,10 +126,11 @@ proc runs::period {temp} {
 
 # record length
 # Settling to 0.01 % (settle_us) plus eleven settled periods. In the trim
-# sweeps settling takes up to 75 us at 0 C and below and 0.5 us more for each
-# degree above 0 C, to which 10 us of margin is added.
+# sweeps settling takes up to 55 us at 0 C and below and 0.5 us more for each
+# degree above 0 C (Germu design notes, section 4.15), to which 10 us of
+# margin is added.
 proc runs::stop_time {temp} {
-    set settle [expr {75e-6 + 0.5e-6 * max($temp, 0.0) + 10e-6}]
+    set settle [expr {55e-6 + 0.5e-6 * max($temp, 0.0) + 10e-6}]
     return [format %.0fu [expr {($settle + 11 * [period $temp]) * 1e6}]]
 }
 

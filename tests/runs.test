@@ -52,17 +52,17 @@ test runs-step-backwards {a step that takes no time fails} -body {
 test runs-record-typical {settling and eleven periods at tt, 27 C} -body {
     set env(SIGNOFF_CORNER) tt
     runs::stop_time 27
-} -result 174u
+} -result 154u
 
 test runs-record-slow-hot {ss at 125 C holds a longer record than tt} -body {
     set env(SIGNOFF_CORNER) ss_cold
     list [runs::stop_time 125] [expr {abs([runs::period 125] / (8.03e-6 * pow(398.15 / 300.15, 1.5)) - 1.0) < 1e-9}]
-} -result {282u 1}
+} -result {262u 1}
 
-test runs-record-cold {below 0 C the settling stays at 75 us} -body {
+test runs-record-cold {below 0 C the settling stays at 55 us} -body {
     set env(SIGNOFF_CORNER) ff_hot
     list [runs::stop_time -40] [runs::stop_time -12.5]
-} -result {129u 137u}
+} -result {109u 117u}
 
 test runs-record-unknown {a corner of no known process fails} -body {
     set env(SIGNOFF_CORNER) nokit_corner
@@ -73,7 +73,7 @@ test runs-record-dropped {the bench's own record length is left out} -body {
     set env(SIGNOFF_CORNER) tt
     set deck [runs::write_deck plain 27 1.8 [runs::stop_time 27]]
     list [llength [deck_lines $deck {^(brecord|\.param record_).*$}]] [deck_lines $deck {^\.tran .*$}]
-} -result {0 {{.tran 100n 174u}}}
+} -result {0 {{.tran 100n 154u}}}
 
 # scheduling
 test runs-start-first {a bench's first run starts whatever the machine's load} -body {

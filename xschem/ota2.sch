@@ -63,39 +63,29 @@ C {devices/lab_pin.sym} 680 30 0 0 {name=l31 sel=true lab=s2}
 C {devices/lab_pin.sym} 660 0 0 0 {name=l32 sel=true lab=vss}
 T {Dominant pole at D3} -100 110 0 0 0.35 0.35 {}
 L 4 -100 135 1400 135 {}
-T {Six nfet_01v8 15/15 capacitors in inversion to VSS: with CSUP, loop crossover near 25 kHz at tt} -100 165 0 0 0.25 0.25 {}
-T {CSUP 45 x 45 um MIM to VDDA, about 27 % of D3: returns the charge that M3 loses while OA1's output lags a falling supply} -100 195 0 0 0.25 0.25 {}
+T {Four nfet_01v8 15/11.25 capacitors in inversion to VSS: with CSUP, loop crossover near 35 kHz at tt, 75 degrees} -100 165 0 0 0.25 0.25 {}
+T {CSUP 45 x 45 um MIM to VDDA, about 42 % of D3: returns the charge that M3 loses while OA1's output lags a falling supply} -100 195 0 0 0.25 0.25 {}
 T {MIM, as a MOS capacitor to VDDA would be in depletion at ss_cold, with VDDA - D3 near 0.52 V} -100 220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MCD1 L=15 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MCD1 L=11.25 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l33 sel=true lab=vss}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l34 sel=true lab=inp}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l35 sel=true lab=vss}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l36 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 160 300 0 0 {name=MCD2 L=15 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 160 300 0 0 {name=MCD2 L=11.25 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 270 0 0 {name=l37 sel=true lab=vss}
 C {devices/lab_pin.sym} 140 300 0 0 {name=l38 sel=true lab=inp}
 C {devices/lab_pin.sym} 180 330 0 0 {name=l39 sel=true lab=vss}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l40 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 320 300 0 0 {name=MCD3 L=15 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 300 0 0 {name=MCD3 L=11.25 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 270 0 0 {name=l41 sel=true lab=vss}
 C {devices/lab_pin.sym} 300 300 0 0 {name=l42 sel=true lab=inp}
 C {devices/lab_pin.sym} 340 330 0 0 {name=l43 sel=true lab=vss}
 C {devices/lab_pin.sym} 340 300 0 0 {name=l44 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 480 300 0 0 {name=MCD4 L=15 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 300 0 0 {name=MCD4 L=11.25 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 270 0 0 {name=l45 sel=true lab=vss}
 C {devices/lab_pin.sym} 460 300 0 0 {name=l46 sel=true lab=inp}
 C {devices/lab_pin.sym} 500 330 0 0 {name=l47 sel=true lab=vss}
 C {devices/lab_pin.sym} 500 300 0 0 {name=l48 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 640 300 0 0 {name=MCD5 L=15 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 660 270 0 0 {name=l49 sel=true lab=vss}
-C {devices/lab_pin.sym} 620 300 0 0 {name=l50 sel=true lab=inp}
-C {devices/lab_pin.sym} 660 330 0 0 {name=l51 sel=true lab=vss}
-C {devices/lab_pin.sym} 660 300 0 0 {name=l52 sel=true lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MCD6 L=15 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 270 0 0 {name=l53 sel=true lab=vss}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l54 sel=true lab=inp}
-C {devices/lab_pin.sym} 820 330 0 0 {name=l55 sel=true lab=vss}
-C {devices/lab_pin.sym} 820 300 0 0 {name=l56 sel=true lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 300 0 0 {name=CSUP model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 270 0 0 {name=l57 sel=true lab=inp}
 C {devices/lab_pin.sym} 960 330 0 0 {name=l58 sel=true lab=vdd}
