@@ -34,10 +34,10 @@ xload_ready ready 0 0 vdriver vdriver ready_b sky130_fd_sc_hd__inv_1
 * Each corner's record holds its settling to 0.01 % and eleven settled
 * periods, by the same estimate as the command benches' records (55 us of
 * settling at 0 C and below, 0.5 us more for each degree above, 10 us of
-* margin). At ss_cold the supply is 1.62 V, where settling took 91 us against
-* the estimate's 55 us (Germu design notes, section 4.15), so its record is
-* that settling and ten periods. The run stops at the length of its corner,
-* told by temperature.
+* margin). At ss_cold the supply is 1.62 V, where settling took up to 91 us
+* against the estimate's 55 us (Germu design notes, section 4.15), so its
+* record stays at that settling and ten periods. The run stops at the length
+* of its corner, told by temperature.
 .param record_cold = 146e-6
 .param record_typ  = 154e-6
 .param record_hot  = 226e-6

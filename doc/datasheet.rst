@@ -32,8 +32,8 @@ input at each toggle. VR, Vr1 and Vr2 are taps of one ladder on VREF, so f
 follows µn·Cox/C_MIM·VREF and holds no threshold voltage to first order.
 
 The figures of this datasheet come from transistor-level ngspice runs of
-`signoff run signoff/germu.toml` in the CI run of commit 63ea172 on a clean
-clone (SIGNOFF OPEN, with only the supply step's own rows open), in which the five drawn cells (nmos_array, pmos_mirror,
+`signoff run signoff/germu.toml` in the CI run of commit b9de548 on a clean
+clone (SIGNOFF OPEN, with only two of the supply step's own rows open), in which the five drawn cells (nmos_array, pmos_mirror,
 ota1, ota2 and i0_mirror) are simulated from their extracted layout and every
 other block from its schematic, unless a figure is marked as coming from the
 real-number model or names another run.
@@ -99,32 +99,32 @@ five drawn cells extracted and every other block as schematic.
      - extracted core, osc bench
    * - Frequency before trim, every corner
      - 75 to 300 kHz
-     - 111.87 to 181.82 kHz
+     - 111.86 to 181.81 kHz
      - ff_hot, ss_cold
      - extracted core, osc bench
    * - Spread from mismatch, σ/mean, 20 seeds
      - at most 2 %
-     - 1.48 %
+     - 1.35 %
      - tt
      - extracted core, osc bench
    * - Residual after trim, -40 to 125 C, 1.8 V
      - within ±1 %
-     - 0.0049, 0.0362, 0.0206 %
+     - 0.0048, 0.0262, 0.0230 %
      - tt, ss_cold, ff_hot
      - extracted core, trim bench
    * - Supply sensitivity, 1.62 to 1.98 V
      - at most 2 %/V
-     - 0.166, 0.582, 0.183 %/V
+     - 0.148, 0.599, 0.197 %/V
      - tt, ss_cold, ff_hot
      - extracted core, supply bench
    * - Enable to a period within 1 % of settled
      - at most 100 µs
-     - 32.1, 44.3, 51.5 µs
+     - 37.2, 35.6, 58.9 µs
      - tt, ss_cold, ff_hot
      - extracted core, osc bench
    * - Supply current, running
      - at most 60 µA
-     - 23.23 µA
+     - 23.35 µA
      - tt
      - extracted core, osc bench
    * - Power-down current, analog blocks
@@ -134,7 +134,7 @@ five drawn cells extracted and every other block as schematic.
      - extracted core, pd bench
    * - Model agreement on frequency
      - within 1 %
-     - 0.206, 0.167, 0.271 %
+     - 0.146, 0.187, 0.146 %
      - tt, ss_cold, ff_hot
      - model against extracted core, model bench
 
@@ -147,10 +147,10 @@ Each feedback loop is shown stable with its real load by an AC injection
 =============================================  ===========  ===================  ====
 Parameter                                      Limit        tt, ss_cold, ff_hot  Unit
 =============================================  ===========  ===================  ====
-Phase margin, OA1 loop (R0 at VR)              at least 45  62.0, 65.8, 54.4     deg
-Phase margin, OA2 loop (core's own)            at least 45  96.2, 92.8, 99.7     deg
+Phase margin, OA1 loop (R0 at VR)              at least 45  61.9, 65.6, 54.4     deg
+Phase margin, OA2 loop (core's own)            at least 45  74.6, 76.9, 75.1     deg
 Phase margin, reference loops (least)          at least 45  59.5, 52.6, 57.6     deg
-Core start-up from EN to 1 % of its current    at most 50   18.0, 32.5, 24.7     µs
+Core start-up from EN to 1 % of its current    at most 50   22.7, 23.7, 32.0     µs
 =============================================  ===========  ===================  ====
 
 4.3 Other figures
@@ -162,8 +162,8 @@ are measured.
 ===================================  =========================  ======  ==========
 Figure                               tt, ss_cold, ff_hot        Unit    Bench
 ===================================  =========================  ======  ==========
-Comparator delay t_d                 160, 124, 210              ns      osc
-t_d share of a half period           4.65, 4.50, 4.71           %       osc
+Comparator delay t_d                 160, 124, 211              ns      osc
+t_d share of a half period           4.65, 4.51, 4.71           %       osc
 Charge shared at a toggle, δ/ΔV      1.90, 1.70, 2.08           %       model
 Ramp capacitance per capacitor       14.97, 16.78, 13.26        pF      model
 Precharge error at a toggle          0.008, 0.021, -0.001       mV      osc
@@ -183,22 +183,26 @@ the solver's time step. The step bench takes VDDA and VDDD from 1.8 V to
 ===============================================  ============  =====================  ====
 Parameter                                        Limit         tt, ss_cold, ff_hot    Unit
 ===============================================  ============  =====================  ====
-Enable to a period within 1 % (stretch)          at most 30    32.1, 44.3, 51.5       µs
-Enable to settling within 0.01 %                 at most 160   87.1, 115.9, 114.0     µs
-Enable to READY                                  at most 100   49.3, 47.1, 55.9       µs
-Half-period error while READY is high            at most 1     0.052, 0.245, 0.268    %
-Period error after the supply step               at most 2     1.33, 2.43, 3.50       %
-Period error from 40 µs after the step           at most 0.1   0.007, 0.024, 0.142    %
-Half-period error after the step, READY high     at most 2     1.45, 3.02, 3.71       %
+Enable to a period within 1 % (stretch)          at most 30    37.2, 35.6, 58.9       µs
+Enable to settling within 0.01 %                 at most 160   57.8, 52.1, 67.8       µs
+Enable to READY                                  at most 100   47.5, 43.9, 54.4       µs
+Half-period error while READY is high            at most 1     0.013, 0.033, 0.058    %
+Period error after the supply step               at most 2     1.51, 4.63, 4.38       %
+Period error from 40 µs after the step           at most 0.1   0.011, 0.021, 0.006    %
+Half-period error after the step, READY high     at most 2     2.55, 4.81, 6.77       %
 ===============================================  ============  =====================  ====
 
 The stretch row on wake-up, the step error at ss_cold and ff_hot and the
-recovery at ff_hot are not met, and stand on the pending list with their
-attempts. OA1's output lags a falling supply through its Miller capacitor, and
-the MIM capacitor from D3 to VDDA in OA2 returns most of the charge that M3
-then loses, but not at every corner. At the corner crossings (make crossings,
-doc/crossings_record.txt) READY rises 36.2 to 72.0 µs after EN, the latest at
-ff with high passives (88.7 kHz), with the half periods within 0.26 % of their
+error while READY is high after the step are not met, and stand on the pending
+list with their attempts. OA1's output lags a falling supply through its
+Miller capacitor, and the MIM capacitor from D3 to VDDA in OA2 returns most of
+the charge that M3 then loses, but not at every corner. OA2 holds less
+capacitance on D3 than before, so its loop settles sooner, and the period is
+back within 0.1 % 40 µs after the step at every corner, at the cost of a
+larger error during the step (1.33, 2.43 and 3.50 % before, Germu design
+notes, section 4.15). At the corner crossings (make crossings,
+doc/crossings_record.txt) READY rises 34.2 to 71.0 µs after EN, the latest at
+ff with high passives (88.7 kHz), with the half periods within 0.09 % of their
 settled values from then on.
 
 5 Operation
@@ -206,7 +210,7 @@ settled values from then on.
 
 While EN is low every block is off, the ladder is open and the sequencer holds
 sel, pre_a and pre_b low. When EN rises, the reference and the core start
-within about 26 µs. A rising comparator output toggles sel, so MD moves to the
+within about 32 µs. A rising comparator output toggles sel, so MD moves to the
 other capacitor at once. A capacitor is precharged from the buffered Vr1 only
 while it has been unselected for D (about 150 ns), so the selected one is
 never precharged. A watchdog toggles sel again once every Tw (about 1 µs)
@@ -223,7 +227,9 @@ falls with EN in any phase. The count is set at the fastest corner crossing
 half periods come within 1 % of their settled values after about 11
 comparator-ended toggles, and it keeps READY within 100 µs of EN at the
 slowest crossing (ff, 125 C, 1.98 V, high resistors and capacitors,
-88.7 kHz), where five watchdog toggles come first.
+88.7 kHz), where five watchdog toggles come first (oscillator runs of commit
+8265a00, before OA2's loop was made faster; Germu design notes, section
+4.13).
 
 The figure below shows one period at tt.
 
@@ -268,17 +274,18 @@ from -40 C to 125 C, with the run or calculation behind it.
      - After trim
      - Run or calculation
    * - Mirror mismatch and offsets
-     - ±0.070 %
-     - Before trim the spread is 1.48 % of f (σ, osc bench over 20 seeds),
-       and the core's share 0.92 % (make mismatch). Trimmed alone over the
-       20 seeds, the model's largest residual ranges from 0.095 to 0.197 %
-       against 0.127 % without mismatch (make model-mismatch,
-       doc/model_mismatch_record.txt, and make model-records at tt), so
-       mismatch moves it by at most 0.070 %.
+     - ±0.060 %
+     - Before trim the spread is 1.35 % of f (σ, osc bench over 20 seeds),
+       and the core's share 0.92 % (make mismatch, before OA2's loop was
+       made faster). Trimmed alone over the 20 seeds, the model's largest
+       residual ranges from 0.068 to 0.140 % against 0.080 % without
+       mismatch (make model-mismatch, doc/model_mismatch_record.txt, and
+       make model-records at tt, both on the design of commit b9de548), so
+       mismatch moves it by at most 0.060 %.
    * - Comparator offset drift and delay
      - in the rows above and below
      - t_d falls from 4.68 % of the half period at -40 C to 4.49 % at 125 C
-       (model at tt). The power law and the batch polynomial take up that
+       (model at tt, parameters of the CI run of commit 63ea172). The power law and the batch polynomial take up that
        change, and what is left is part of the fit residual. The offset's
        drift is in the mismatch row, since each seed draws the comparator's
        mismatch.
@@ -289,16 +296,16 @@ from -40 C to 125 C, with the run or calculation behind it.
        kit's MIM model has no temperature coefficient.
    * - Supply
      - ±0.05 %
-     - 0.582 %/V at worst (supply bench, ss_cold) over ±0.09 V.
+     - 0.599 %/V at worst (supply bench, ss_cold) over ±0.09 V.
    * - Fit residual
-     - ±0.036 %
+     - ±0.026 %
      - Largest residual of the transistors over the three corners (trim
-       bench, ss_cold). The model gives 0.10 to 0.17 % every 5 C (make
+       bench, ss_cold). The model gives 0.072 to 0.081 % every 5 C (make
        model-records), which holds its own error in the shape of f(T), since
-       it sits 0.13 to 0.53 % above the transistors over temperature, most
-       at ss, 125 C.
+       it sits 0.03 to 0.23 % above the transistors over temperature, most
+       at ff, -40 C.
    * - **Total**
-     - **±0.16 %**
+     - **±0.14 %**
      - Linear sum of the rows.
 
 7.2 Node-level accuracy
@@ -307,23 +314,23 @@ from -40 C to 125 C, with the run or calculation behind it.
 The firmware applies the law at the temperature that the node's sensor
 reports, so the sensor's error adds the frequency's slope times that error.
 The specification gives the slope as 0.5 to 0.65 % per degree. The law's own
-slope ``|B|/T`` is 0.64 %/C at -40 C and 0.37 %/C at 125 C for B = -1.472 to
--1.484 (make model-records), so the worst temperature is -40 C, where it reaches
+slope ``|B|/T`` is 0.64 %/C at -40 C and 0.37 %/C at 125 C for B = -1.479 to
+-1.485 (make model-records), so the worst temperature is -40 C, where it reaches
 the top of the specification's range.
 
 The table gives the node-level accuracy at -40 C, the worst temperature, as
-the budget's ±0.16 % plus 0.65 %/C times the sensor's error.
+the budget's ±0.14 % plus 0.65 %/C times the sensor's error.
 
 ==================  ==================
 Sensor error (C)    Node accuracy (%)
 ==================  ==================
-±0.25               ±0.32
-±0.5                ±0.49
-±1.0                ±0.81
-±1.5                ±1.14
+±0.25               ±0.30
+±0.5                ±0.47
+±1.0                ±0.79
+±1.5                ±1.12
 ==================  ==================
 
-A sensor accurate to ±1.0 C keeps the node within ±0.81 %, and the node stays
+A sensor accurate to ±1.0 C keeps the node within ±0.79 %, and the node stays
 within ±1 % for a sensor error of up to ±1.3 C.
 
 8 Real-number model
@@ -361,9 +368,9 @@ The table below gives the model against the transistors at each corner.
 =========  ==================  ==============  ===========  ==============
 Corner     Transistors (kHz)   Model (kHz)     Error (%)    Model wake (µs)
 =========  ==================  ==============  ===========  ==============
-tt         145.39              145.69          0.206        42.4
-ss_cold    181.82              182.12          0.167        43.5
-ff_hot     111.87              112.17          0.271        59.3
+tt         145.39              145.60          0.146        42.8
+ss_cold    181.81              182.15          0.187        35.2
+ff_hot     111.86              112.02          0.146        63.3
 =========  ==================  ==============  ===========  ==============
 
 9 Sequencer

@@ -378,10 +378,10 @@ its fix. Figures come from schematic simulations at the corner named.
    median of the last ten periods. In the trim sweeps of commit 8265a00 at
    1.8 V it was 61.6 to 79.5 us at and below 0 C and grew to 111 to 135 us
    at 105 and 125 C, and at ss, 125 C the scatter kept it from settling to
-   0.01 % within 300 us. Every whole-circuit record is sized from those
+   0.01 % within 300 us. Every whole-circuit record was sized from those
    sweeps, as settling (75 us up to 0 C, 0.5 us more for each degree above,
-   and 10 us of margin) plus eleven periods, which makes the records at the
-   hot end longer than before.
+   and 10 us of margin) plus eleven periods, which made the records at the
+   hot end longer than before; section 4.15 takes 20 us off that settling.
 
    The medians of five still wander by about 100 ppm, so the figure is set
    by where that wander last crosses 0.01 %, and it moves with the record's
@@ -485,7 +485,11 @@ its fix. Figures come from schematic simulations at the corner named.
    the machine (the first always starts), and queue their longest records
    first; the trim bench may run all nine temperatures at once where cores
    are free. The runs and their results are the same; only their order and
-   overlap change.
+   overlap change. In the CI run of commit b9de548, which also holds the
+   shorter records of section 4.15, at most 10 and mostly 8 ngspice
+   processes ran at once (read from the run logs as above), the 108 runs
+   of the sign-off took 6170 s of elapsed time together over 830 s, and
+   make check took 1004 s.
 
 4.15 Settling, fourth attempt: a faster D3 loop
    Copies of the CI run's osc decks at tt, ss_cold and ff_hot (commit
@@ -496,9 +500,9 @@ its fix. Figures come from schematic simulations at the corner named.
    at ff_hot between 20 and 50 us, 1.8 mV for 1.8 % at tt between 25 and
    40 us), and they settle with the loop's time constant. Even a preset of
    D3 to within 1 mV would leave the period 0.5 to 1 % off, which a loop of
-   about 10 us then takes some 45 us to bring within 0.01 %. The loop itself is overdamped: OA2's margin was 96, 93 and
-   100 degrees at a crossover of 26, 23 and 26 kHz (stab bench), well under
-   the plan's limit of 50 kHz.
+   about 10 us then takes some 45 us to bring within 0.01 %. The loop itself
+   is overdamped: OA2's margin was 96, 93 and 100 degrees at a crossover of
+   26, 23 and 26 kHz (stab bench), well under the plan's limit of 50 kHz.
 
    Two, three and four of OA2's six 15/15 capacitors on D3 were taken out of
    the extracted OA2 in those decks (the MIM to VDDA kept):
@@ -534,12 +538,21 @@ its fix. Figures come from schematic simulations at the corner named.
    and 62.3 to 137.5 us before, so the records now take 55 us of settling
    at 0 C and below and 0.5 us more for each degree above, with 10 us of
    margin, 20 us less than before. At ss_cold, 1.62 V, the oscillator took
-   90.6 us, and that record stays at 146 us.
+   90.6 us in the scratch copy (52.1 us in the CI run below, since the
+   figure is noise-limited), and that record stays at 146 us.
 
    The trade is the supply step: its error at ss_cold and ff_hot grows by
    about 2 and 1 points, and READY's error after it with them, while its
    recovery is met at every corner. Its cure stays an OA1 output stage that
    the supply does not drive through Cc (section 4.12).
+
+   In the CI run of commit b9de548, with the records shortened, settle_us
+   was 57.8, 52.1 and 67.8 us at tt, ss_cold and ff_hot and 57.1 to 59.8 us
+   over 19 of the 20 samples (100.4 us in the other, whose medians of five
+   wander by 0.013 % after 70 us), wake_us 37.2, 35.6 and 58.9 us, the step
+   errors 1.51, 4.63 and 4.38 % with recovery to 0.011, 0.021 and 0.006 %,
+   and the benches took 6.67 million transient iterations in all, against
+   7.33 million in the CI run of commit 63ea172.
 
 5 Mismatch
 ==========

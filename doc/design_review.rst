@@ -252,7 +252,8 @@ The table gives the cases found in the first cut, in the same form.
        unclocked edge, and from the sixth half period on they agree within
        0.25 ns. The start-up puts the first select edge 24.5 ns later with
        kit cells, so the edges keep an offset of about 32 ns against the
-       1 ns asked (open).
+       1 ns asked (open). Rerun on the design of commit b9de548: 29 decisions
+       alike, edges up to 38.2 ns and half periods up to 5.3 ns apart.
 
 4 Review of the built specification
 ===================================
@@ -278,32 +279,47 @@ with the five drawn cells extracted.
        11 us from a start that ties D3 to A while OA2's settled offset is
        -11, +98 and -112 mV.
      - serious
-     - Not fixed. A third attempt (design notes, section 4.10) referred D3's
-       capacitor to g3, which made the core relax, and fed OA2's tails from
-       a copy of I1, which ran away. With the D3 loop held at its settled
-       state the period settles within about 20 us, so the floor lies with
-       the loop's start. osc and every trim temperature print settle_us,
-       taken on medians of five periods because single periods scatter by
-       up to 0.04 % (section 4.11), and each record is sized to settling
-       plus eleven periods.
-     - Rows osc_settling (at most 160 us: 87.1, 115.9 and 114.0 us) and
-       wake (32.1, 44.3 and 51.5 us). wake_stretch, the 50 us aim for
-       settle_us and the trim records whose settling is not resolved stand
-       on signoff/pending with their best figures. CI prints each bench's
-       transient iterations (7.33 million in all).
+     - Partly fixed. A third attempt (design notes, section 4.10) referred
+       D3's capacitor to g3, which made the core relax, and fed OA2's tails
+       from a copy of I1, which ran away. With the D3 loop held at its
+       settled state the period settles within about 20 us. A preset can't
+       reach that, since each millivolt of D3 - A moves the period by 0.5 to
+       1 %, so the fourth attempt (section 4.15) made the loop itself faster:
+       OA2 holds four 15 x 11.25 um capacitors on D3 in place of six 15/15
+       ones, which takes its margin from 93 to 100 degrees down to 75 to 77
+       degrees at 32 to 35 kHz. The start rings before READY, and wake-up
+       moved from 32.1, 44.3 and 51.5 us to 37.2, 35.6 and 58.9 us. osc and
+       every trim temperature print settle_us, taken on medians of five
+       periods because single periods scatter by up to 0.04 % (section
+       4.11), and each record is sized to settling plus eleven periods, now
+       20 us shorter. The command benches start a further ngspice process
+       only while a core is free (section 4.14).
+     - Rows osc_settling (at most 160 us: 57.8, 52.1 and 67.8 us, from
+       87.1, 115.9 and 114.0 us) and wake (37.2, 35.6 and 58.9 us), rows
+       ota2_phase_margin (74.6, 76.9 and 75.1 degrees) and ota2_crossover
+       (OA2's configuration, 30.9 to 34.4 kHz). wake_stretch, the 50 us aim
+       for settle_us and the trim records whose settling is not resolved
+       stand on signoff/pending with their best figures. CI prints each
+       bench's transient iterations: 6.67 million in all (7.33 million
+       before), and make check took 1004 s (2452 s before).
    * - R4.2
      - A supply step from 1.8 to 1.62 V in 5 us shortened the next periods
        by 11 % at tt, and the period took 40 us to recover.
      - moderate
      - OA1's output lags the falling supply through its Miller capacitor, so
        M3 loses current and D3 integrates it (design notes, section 4.12).
-       A 45 x 45 um MIM capacitor from D3 to VDDA now holds about 27 % of
-       D3's capacitance in OA2 and returns that charge as the supply falls.
+       A 45 x 45 um MIM capacitor from D3 to VDDA holds part of D3's
+       capacitance in OA2 (27 % with six MOS capacitors beside it, 42 % with
+       the four of R4.1) and returns that charge as the supply falls.
      - Bench step at tt, ss_cold and ff_hot with rows step_error (2 %:
-       1.33, 2.43 and 3.50 %), step_recovery (0.1 %: 0.007, 0.024 and
-       0.142 %), step_half_period_faults (0) and step_ready_error (2 %:
-       1.45, 3.02 and 3.71 %). The corners that miss stand on
-       signoff/pending.
+       1.51, 4.63 and 4.38 %), step_recovery (0.1 %: 0.011, 0.021 and
+       0.006 %), step_half_period_faults (0) and step_ready_error (2 %:
+       2.55, 4.81 and 6.77 %). With OA2's six capacitors the errors were
+       1.33, 2.43 and 3.50 %, 0.007, 0.024 and 0.142 % and 1.45, 3.02 and
+       3.71 %: the faster D3 loop of R4.1 (design notes, section 4.15)
+       brought the recovery within 0.1 % at every corner and raised the
+       error during the step, since the MIM now holds about 42 % of D3's
+       capacitance. The rows that miss stand on signoff/pending.
    * - R4.3
      - CLK starts with watchdog runts of about 1 us, which a firmware
        interval counter started at EN would count.
@@ -312,9 +328,10 @@ with the five drawn cells extracted.
        comparator-ended toggle, ignores watchdog toggles and falls with EN
        (design notes, section 4.13).
      - The sequencer testbench (0 of 20,834 checks failed) and reset test,
-       the flow, rows osc_ready (100 us: 49.3, 47.1 and 55.9 us) and
-       osc_ready_error (1 %: 0.27 % at worst), step_ready_error, and make
-       crossings (36.2 to 72.0 us, doc/crossings_record.txt).
+       the flow, rows osc_ready (100 us: 47.5, 43.9 and 54.4 us) and
+       osc_ready_error (1 %: 0.066 % at worst over the corners and the
+       samples), step_ready_error, and make crossings (34.2 to 71.0 us, and
+       0.09 % at worst while READY is high, doc/crossings_record.txt).
    * - R4.4
      - The missed stretch row wake_stretch stood on signoff/pending only
        inside another item's reason.

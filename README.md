@@ -40,72 +40,72 @@ follows µn·Cox/C_MIM and holds no threshold voltage to first order.
 ## 2 Results
 
 The table below is spec/table.md of `signoff run signoff/germu.toml` in a run
-of `.ci/run` on a clean clone of commit 63ea172 with an empty HOME, made on
+of `.ci/run` on a clean clone of commit b9de548 with an empty HOME, made on
 2026-12-21. It ended SIGNOFF OPEN: every row of the specification was met,
-and the three rows of the project's own that the supply step misses (step
-error, recovery and the error while READY is high) stand on `signoff/pending`
-with their attempts. The configuration of each drawn cell (DRC, LVS,
-extraction and its row) ended SIGNOFF PASS. The five drawn cells
+and the two rows of the project's own that the supply step misses (the
+largest period error and the error while READY is high) stand on
+`signoff/pending` with their attempts. The configuration of each drawn cell
+(DRC, LVS, extraction and its row) ended SIGNOFF PASS. The five drawn cells
 (nmos_array, pmos_mirror, ota1, ota2 and i0_mirror) were simulated from their
 extracted layout in every bench, and every other block from its schematic, so
 signoff labels each figure "on the schematic". Every row ran at tt, ss_cold
 and ff_hot, and the spread over 20 fixed seeds at tt. The rows of the model
 bench compare the real-number model with a whole-circuit transient at each
-corner. `make check` took 2452 s of wall time on 8 cores, with one
-`make decision` run beside it, and 7.33 million transient iterations. A first
-run on commit a36a23f, whose co-simulated logic had input loads up to 1.5 fF
-off, took 2162 s. Both are over the 30 minutes aimed at and the 6.67 million
-iterations of the previous review's run, because every record now holds its
-corner's settling to 0.01 % and the supply step adds three records, and both
-stay open in `signoff/pending` with the other figures that are not met.
+corner. `make check` took 1004 s of wall time on 8 cores, with 6,669,142
+transient iterations, against 2452 s and 7.33 million in the run of commit
+63ea172: OA2's loop now settles sooner (settle_us 57.8, 52.1 and 67.8 µs
+against 87.1, 115.9 and 114.0 µs), so every record is 20 µs shorter, and the
+benches that run several ngspice processes start one only while a core is
+free.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Frequency before trim at 27 C, 1.8 V, typical; signed off with the core extracted | at least 127.5, at most 172.5 | 145.39 | kHz | tt | 145.39 | 145.39 | met on the schematic |
-| Frequency before trim at every corner, within the trim range | at least 75, at most 300 | 111.87 | kHz | ff_hot | 111.87 | 181.81 | met on the schematic |
-| Mismatch spread before trim at 27 C over 20 fixed seeds, sigma/mean; 3 sigma within 6 % | at most 0.02 | 0.014768 |  | tt, sigma/mean of 20 samples | 0.014768 | 0.014768 | met on the schematic |
-| Residual after two-point trim and batch polynomial, -40 to 125 C at seven temperatures, exact temperature | at most 1 | 0.0362 | % | ss_cold vdd=1.8 | 0.0049 | 0.0362 | met on the schematic |
-| Residual after trim, stretch target | at most 0.5 | 0.0362 | % | ss_cold vdd=1.8 | 0.0049 | 0.0362 | met on the schematic (stretch) |
-| Frequency change from 1.62 to 1.98 V; signed off with the core extracted | at most 2 | 0.5816 | %/V | ss_cold | 0.1656 | 0.5816 | met on the schematic |
-| Enable to the first period within 1 % of the settled period | at most 100 | 51.456 | us | ff_hot | 32.102 | 51.456 | met on the schematic |
-| Wake-up, stretch target | at most 30 | 51.456 | us | ff_hot | 32.102 | 51.456 | missed on the schematic (stretch) |
-| Supply current while running, VDDA, VDDD and VREF together | at most 60 | 23.229 | uA | tt | 23.229 | 23.229 | met on the schematic |
+| Frequency before trim at every corner, within the trim range | at least 75, at most 300 | 111.86 | kHz | ff_hot | 111.86 | 181.81 | met on the schematic |
+| Mismatch spread before trim at 27 C over 20 fixed seeds, sigma/mean; 3 sigma within 6 % | at most 0.02 | 0.013477 |  | tt, sigma/mean of 20 samples | 0.013477 | 0.013477 | met on the schematic |
+| Residual after two-point trim and batch polynomial, -40 to 125 C at seven temperatures, exact temperature | at most 1 | 0.0262 | % | ss_cold vdd=1.8 | 0.0048 | 0.0262 | met on the schematic |
+| Residual after trim, stretch target | at most 0.5 | 0.0262 | % | ss_cold vdd=1.8 | 0.0048 | 0.0262 | met on the schematic (stretch) |
+| Frequency change from 1.62 to 1.98 V; signed off with the core extracted | at most 2 | 0.5988 | %/V | ss_cold | 0.1484 | 0.5988 | met on the schematic |
+| Enable to the first period within 1 % of the settled period | at most 100 | 58.865 | us | ff_hot | 35.603 | 58.865 | met on the schematic |
+| Wake-up, stretch target | at most 30 | 58.865 | us | ff_hot | 35.603 | 58.865 | missed on the schematic (stretch) |
+| Supply current while running, VDDA, VDDD and VREF together | at most 60 | 23.345 | uA | tt | 23.345 | 23.345 | met on the schematic |
 | Power-down current of the analog blocks, VDDA and VREF together | at most 0.5 | 0.020953 | uA | ff_hot | 0.020953 | 0.020953 | met on the schematic |
-| Self-biased core from enable to within 1 % of its settled current | at most 50 | 32.5 | us | ss_cold | 18.038 | 32.5 | met on the schematic |
-| Phase margin of the loop that holds R0 at VR | at least 45 | 54.433 | deg | ff_hot | 54.433 | 65.755 | met on the schematic |
-| Phase margin of the low-voltage mirror servo, the core's own loop | at least 45 | 92.78 | deg | ss_cold | 92.78 | 99.676 | met on the schematic |
-| Least phase margin of the reference block's loops (V-to-I and Vr1 buffer) | at least 45 | 52.565 | deg | ss_cold | 52.565 | 59.491 | met on the schematic |
-| Real-number model against the transistors on frequency | at most 1 | 0.2711 | % | ff_hot | 0.1669 | 0.2711 | met on the schematic |
+| Self-biased core from enable to within 1 % of its settled current | at most 50 | 31.979 | us | ff_hot | 22.68 | 31.979 | met on the schematic |
+| Phase margin of the loop that holds R0 at VR | at least 45 | 54.371 | deg | ff_hot | 54.371 | 65.646 | met on the schematic |
+| Phase margin of the low-voltage mirror servo, the core's own loop | at least 45 | 74.649 | deg | tt | 74.649 | 76.934 | met on the schematic |
+| Least phase margin of the reference block's loops (V-to-I and Vr1 buffer) | at least 45 | 52.608 | deg | ss_cold | 52.608 | 59.491 | met on the schematic |
+| Real-number model against the transistors on frequency | at most 1 | 0.1873 | % | ss_cold | 0.1455 | 0.1873 | met on the schematic |
 | Failed checks in the sequencer's self-checking bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs left unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed sequencer, slow and fast corners | at least 0 | 0.2189 | ns | tt | 0.2189 | 0.2189 | met |
 | Worst hold slack of the routed sequencer, slow and fast corners | at least 0 | 0.2888 | ns | tt | 0.2888 | 0.2888 | met |
 | Detailed-routing violations and unrouted nets of the sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Overshoot of I1 beyond 5 % after a 1 % step of I0, 1 if it rings | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Settling of I1 to 0.1 % after a 1 % step of I0 | at most 50 | 29.875 | us | ff_hot | 20.84 | 29.875 | met on the schematic |
+| Settling of I1 to 0.1 % after a 1 % step of I0 | at most 50 | 8.9263 | us | ff_hot | 7.7416 | 8.9263 | met on the schematic |
 | Half periods of the ten measured periods more than 0.2 % from their capacitor's median, oscillator bench | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Half-period faults of the runs at 1.62 V and 1.98 V | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Half-period faults of the nine trim temperatures | at most 0 | 0 |  | tt vdd=1.8 | 0 | 0 | met on the schematic |
-| Largest forward bias of a junction on ca, cb, vc or vr1b over the measured periods | at most 100 | -473.75 | mV | ff_hot | -474.69 | -473.75 | met on the schematic |
-| Largest junction forward bias at 1.62 V and 1.98 V | at most 100 | -473.69 | mV | tt | -474.69 | -473.69 | met on the schematic |
-| Largest junction forward bias over the nine trim temperatures | at most 100 | -470.83 | mV | ff_hot vdd=1.8 | -474.97 | -470.83 | met on the schematic |
-| Enable to the end of the first run of five periods after which the median of every such run lies within 0.01 % of the settled period | at most 160 | 115.86 | us | ss_cold | 87.078 | 115.86 | met on the schematic |
-| Enable to the rise of READY | at most 100 | 55.91 | us | ff_hot | 47.097 | 55.91 | met on the schematic |
-| Largest half-period error of CLK once READY is asserted | at most 1 | 0.2678 | % | ff_hot | 0.0523 | 0.2678 | met on the schematic |
-| Largest period error from the start of a supply step from 1.8 V to 1.62 V in 5 us | at most 2 | 3.5042 | % | ff_hot | 1.3264 | 3.5042 | missed on the schematic |
-| Largest period error from 40 us after the start of the supply step | at most 0.1 | 0.1424 | % | ff_hot | 0.0073 | 0.1424 | missed on the schematic |
+| Largest forward bias of a junction on ca, cb, vc or vr1b over the measured periods | at most 100 | -473.79 | mV | ff_hot | -474.69 | -473.79 | met on the schematic |
+| Largest junction forward bias at 1.62 V and 1.98 V | at most 100 | -473.68 | mV | tt | -474.7 | -473.68 | met on the schematic |
+| Largest junction forward bias over the nine trim temperatures | at most 100 | -470.8 | mV | ff_hot vdd=1.8 | -474.95 | -470.8 | met on the schematic |
+| Enable to the end of the first run of five periods after which the median of every such run lies within 0.01 % of the settled period | at most 160 | 67.805 | us | ff_hot | 52.103 | 67.805 | met on the schematic |
+| Enable to the rise of READY | at most 100 | 54.393 | us | ff_hot | 43.853 | 54.393 | met on the schematic |
+| Largest half-period error of CLK once READY is asserted | at most 1 | 0.0584 | % | ff_hot | 0.0131 | 0.0584 | met on the schematic |
+| Largest period error from the start of a supply step from 1.8 V to 1.62 V in 5 us | at most 2 | 4.6303 | % | ss_cold | 1.5095 | 4.6303 | missed on the schematic |
+| Largest period error from 40 us after the start of the supply step | at most 0.1 | 0.0213 | % | ss_cold | 0.0061 | 0.0213 | met on the schematic |
 | Half-period faults of the run with a supply step | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Largest half-period error of CLK after the supply step while READY is asserted | at most 2 | 3.7147 | % | ff_hot | 1.4545 | 3.7147 | missed on the schematic |
-| Frequency of the real-number model at 27 C, 1.8 V, typical | at least 127.5, at most 172.5 | 145.69 | kHz | tt | 145.69 | 145.69 | met on the schematic |
+| Largest half-period error of CLK after the supply step while READY is asserted | at most 2 | 6.7749 | % | ff_hot | 2.545 | 6.7749 | missed on the schematic |
+| Frequency of the real-number model at 27 C, 1.8 V, typical | at least 127.5, at most 172.5 | 145.6 | kHz | tt | 145.6 | 145.6 | met on the schematic |
 
-The residual after trim was 0.0049, 0.0362 and 0.0206 % at tt, ss_cold and
+The residual after trim was 0.0048, 0.0262 and 0.0230 % at tt, ss_cold and
 ff_hot (the batch polynomial was fitted at tt), with B = -1.481, -1.477 and
--1.484. The supply sensitivity was 0.166, 0.582 and 0.183 %/V. Wake-up took
-32.1, 44.3 and 51.5 µs, settling to 0.01 % took 87.1, 115.9 and 114.0 µs, and
-READY rose 49.3, 47.1 and 55.9 µs after EN, after which no half period of CLK
-was more than 0.27 % off. After a supply step from 1.8 to 1.62 V in 5 µs the
-largest period error was 1.33, 2.43 and 3.50 %. No whole-circuit run had a
-half-period fault, and every junction on the timing nodes stayed reverse
+-1.484. The supply sensitivity was 0.148, 0.599 and 0.197 %/V. Wake-up took
+37.2, 35.6 and 58.9 µs, settling to 0.01 % took 57.8, 52.1 and 67.8 µs, and
+READY rose 47.5, 43.9 and 54.4 µs after EN, after which no half period of CLK
+was more than 0.07 % off. After a supply step from 1.8 to 1.62 V in 5 µs the
+largest period error was 1.51, 4.63 and 4.38 %, and 40 µs after the step
+every period was within 0.021 % of the settled one. No whole-circuit run had
+a half-period fault, and every junction on the timing nodes stayed reverse
 biased by at least 470 mV. The sequencer met its testbench, its reset test in
 both views, and the stock OpenROAD flow with 0.219 ns of setup slack,
 0.289 ns of hold slack and no routing violation.
@@ -117,7 +117,7 @@ both views, and the stock OpenROAD flow with 0.219 ns of setup slack,
 ![Core layout](doc/core_layout.png)
 
 The first two plots are made by `make plots` from the runs of the osc and
-trim benches of `make check`. The third shows the five drawn cells
+trim benches in the CI run above. The third shows the five drawn cells
 (nmos_array, pmos_mirror, ota2, ota1 and i0_mirror) as their Magic scripts
 draw them. The datasheet (doc/datasheet.rst) gives every figure with its corner, its
 source and its run, the error budget and the node-level accuracy.
@@ -133,7 +133,7 @@ run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`.
 
 The oscillator at the typical corner, printing frequency, wake-up time,
-settling time, READY's delay and supply current (about 5 CPU minutes):
+settling time, READY's delay and supply current (about 2 CPU minutes):
 
 ```
 make osc
