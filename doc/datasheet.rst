@@ -33,10 +33,14 @@ follows µn·Cox/C_MIM·VREF and holds no threshold voltage to first order.
 
 The figures of this datasheet come from transistor-level ngspice runs of
 `signoff run signoff/germu.toml` in the CI run of commit b9de548 on a clean
-clone (SIGNOFF OPEN, with only two of the supply step's own rows open), in which the five drawn cells (nmos_array, pmos_mirror,
-ota1, ota2 and i0_mirror) are simulated from their extracted layout and every
-other block from its schematic, unless a figure is marked as coming from the
-real-number model or names another run.
+clone (SIGNOFF OPEN, with only two of the supply step's own rows open), in
+which the five drawn cells (nmos_array, pmos_mirror, ota1, ota2 and
+i0_mirror) are simulated from their extracted layout and every other block
+from its schematic, but for the sequencer's logic: its kit-cell netlist is
+co-simulated in Icarus between kit buffers at transistor level, with its delay
+fixed at 1 ns, its value at tt (spice/logic_cosim.spice), so that delay does
+not move with the supply, the temperature or the process. This holds unless a
+figure is marked as coming from the real-number model or names another run.
 
 2 Ports
 =======
@@ -81,7 +85,8 @@ CLK and READY loads    one kit cell input  sky130_fd_sc_hd__inv_1 on each
 
 The table gives each row of the specification with its worst figure over the
 corners that the row names. "Extracted core" means the whole circuit with the
-five drawn cells extracted and every other block as schematic.
+five drawn cells extracted and every other block as schematic, the
+sequencer's logic co-simulated as section 1 gives.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +121,8 @@ five drawn cells extracted and every other block as schematic.
      - at most 2 %/V
      - 0.148, 0.599, 0.197 %/V
      - tt, ss_cold, ff_hot
-     - extracted core, supply bench
+     - extracted core, supply bench; leaves out the change of the logic's
+       delay with the supply (section 1), which adds to the sensitivity
    * - Enable to a period within 1 % of settled
      - at most 100 µs
      - 37.2, 35.6, 58.9 µs
@@ -213,9 +219,11 @@ sel, pre_a and pre_b low. When EN rises, the reference and the core start
 within about 32 µs. A rising comparator output toggles sel, so MD moves to the
 other capacitor at once. A capacitor is precharged from the buffered Vr1 only
 while it has been unselected for D (about 150 ns), so the selected one is
-never precharged. A watchdog toggles sel again once every Tw (about 1 µs)
-while the comparator stays high, so the loop starts from any state. CLK is sel
-and has a duty cycle of 50 % within the two capacitors' match.
+never precharged. A watchdog toggles sel again once the comparator output has
+stayed high for Tw (about 1 µs), and then at shorter intervals while it stays
+high, because its short output pulse resets its timing capacitor only in part,
+so the loop starts from any state. CLK is sel and has a duty cycle of 50 %
+within the two capacitors' match.
 
 The first periods after EN are watchdog toggles and the period then settles,
 so READY marks the end of the start. It rises at the select edge of the 14th
@@ -296,7 +304,10 @@ from -40 C to 125 C, with the run or calculation behind it.
        kit's MIM model has no temperature coefficient.
    * - Supply
      - ±0.05 %
-     - 0.599 %/V at worst (supply bench, ss_cold) over ±0.09 V.
+     - 0.599 %/V at worst (supply bench, ss_cold) over ±0.09 V. The bench
+       holds the sequencer logic's delay at its tt value (section 1), so it
+       leaves out that delay's change with the supply, which adds to the
+       sensitivity.
    * - Fit residual
      - ±0.026 %
      - Largest residual of the transistors over the three corners (trim

@@ -16,9 +16,11 @@ run on a clean clone, by reading its netlists, benches and open items, and by
 one more run of the oscillator at ff, 125 C, 1.62 V, which gave cases R3.1 to
 R3.7 (section 3). The built specification was reviewed in the same way, by a
 CI run on a clean clone and by two more runs of the oscillator, which gave
-cases R4.1 to R4.4 (section 4). Each case below was fixed in the plan or in
-the circuit, or is open on the pending list, and each names the bench or run
-that covers it. A run marked "to come" has not been made yet.
+cases R4.1 to R4.4 (section 4); R4.5 corrects two statements of the
+datasheet. Each case below was fixed in the plan, in the circuit or in the
+datasheet, or is open on the pending list, and each names the bench or run
+that covers it, or says that none does. A run marked "to come" has not been
+made yet.
 
 2 Cases
 =======
@@ -321,8 +323,8 @@ with the five drawn cells extracted.
        error during the step, since the MIM now holds about 42 % of D3's
        capacitance. The rows that miss stand on signoff/pending.
    * - R4.3
-     - CLK starts with watchdog runts of about 1 us, which a firmware
-       interval counter started at EN would count.
+     - CLK starts with watchdog runts of about 1 us and shorter, which a
+       firmware interval counter started at EN would count.
      - moderate
      - The sequencer's READY output rises at the select edge of the 14th
        comparator-ended toggle, ignores watchdog toggles and falls with EN
@@ -339,3 +341,9 @@ with the five drawn cells extracted.
      - Every figure that is not met stands on signoff/pending under its own
        key, with its best figure and its attempts.
      - signoff/pending.
+   * - R4.5
+     - The datasheet timed every watchdog toggle at Tw, and gave the supply
+       sensitivity without saying that the co-simulated logic's delay is fixed.
+     - minor
+     - Datasheet sections 1, 4.1, 5 and 7.1 state both.
+     - Documents only; no run.

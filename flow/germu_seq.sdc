@@ -9,9 +9,11 @@ current_design germu_seq
 # ------------------------------------------------------------------------------
 
 # toggle = cmp & ~watchdog clocks sel_q on each rising cmp edge and at the end
-# of each watchdog pulse. Half periods are 1.9 us or more (ff, -40 C) and the
-# watchdog acts once every Tw (1 us), but a second cmp edge can follow a
-# toggle by 20 ns, so both sources are timed at 10 ns, twice that rate.
+# of each watchdog pulse. Half periods are 1.9 us or more (ff, -40 C). The
+# watchdog acts Tw (about 1 us) after a cmp edge and then at shorter
+# intervals while cmp stays high, each still a ramp of its timing capacitor,
+# but a second cmp edge can follow a toggle by 20 ns, so both sources are
+# timed at 10 ns, twice that rate.
 # The watchdog pulses only while cmp is high, so its 2 ns pulse is placed
 # inside the high phase of cmp and ends (toggles) 3 ns after the cmp edge.
 # The start-up count and READY are clocked by cmp as well, and the watchdog

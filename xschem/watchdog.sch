@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 860 -430 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 820 -400 0 0 {name=l14 lab=in}
 C {devices/lab_pin.sym} 860 -370 0 0 {name=l15 lab=ramp}
 C {devices/lab_pin.sym} 860 -400 0 0 {name=l16 lab=vdd}
-T {fast reset to vdd} 900 -440 0 0 0.20 0.20 {}
+T {fast reset toward vdd while in is low} 900 -440 0 0 0.20 0.20 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -400 0 0 {name=CT model=cap_mim_m3_1 W=10.25 L=10.25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 -430 0 0 {name=l17 lab=ramp}
 C {devices/lab_pin.sym} 1140 -370 0 0 {name=l18 lab=vss}

@@ -47,8 +47,10 @@ largest period error and the error while READY is high) stand on
 `signoff/pending` with their attempts. The configuration of each drawn cell
 (DRC, LVS, extraction and its row) ended SIGNOFF PASS. The five drawn cells
 (nmos_array, pmos_mirror, ota1, ota2 and i0_mirror) were simulated from their
-extracted layout in every bench, and every other block from its schematic, so
-signoff labels each figure "on the schematic". Every row ran at tt, ss_cold
+extracted layout in every bench, and every other block from its schematic,
+but for the sequencer's logic, which was co-simulated in Icarus with its delay
+fixed at its tt value (datasheet, section 1), so signoff labels each figure
+"on the schematic". Every row ran at tt, ss_cold
 and ff_hot, and the spread over 20 fixed seeds at tt. The rows of the model
 bench compare the real-number model with a whole-circuit transient at each
 corner. `make check` took 1004 s of wall time on 8 cores, with 6,669,142
@@ -99,7 +101,8 @@ free.
 
 The residual after trim was 0.0048, 0.0262 and 0.0230 % at tt, ss_cold and
 ff_hot (the batch polynomial was fitted at tt), with B = -1.481, -1.477 and
--1.484. The supply sensitivity was 0.148, 0.599 and 0.197 %/V. Wake-up took
+-1.484. The supply sensitivity was 0.148, 0.599 and 0.197 %/V, without the
+change of the logic's delay with the supply, which adds to it. Wake-up took
 37.2, 35.6 and 58.9 µs, settling to 0.01 % took 57.8, 52.1 and 67.8 µs, and
 READY rose 47.5, 43.9 and 54.4 µs after EN, after which no half period of CLK
 was more than 0.07 % off. After a supply step from 1.8 to 1.62 V in 5 µs the
